@@ -1,0 +1,82 @@
+# Bovra pad-ring library
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+KLAYOUT := klayout -zz
+
+CELLS := bovra_termination
+ORIENTATIONS := r0 my
+ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
+
+.PHONY: all layout lef arrays test unit rails signoff review clean
+.DELETE_ON_ERROR:
+
+all: layout lef arrays
+
+layout: $(GDS)
+lef: $(LEF)
+arrays: $(ARRAY_GDS)
+
+# LAYOUT
+build/gds/%.gds: layout/%.rb layout/ring.rb
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd out=$@ -r $<
+
+# LEF ABSTRACTS
+build/lef/%.lef: build/gds/%.gds bovra/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m bovra.lef $< -o $@
+
+# EDGE ARRAYS
+# each cell between two of the kit's 1 um fillers, with the array's netlist
+define edge_array
+build/gds/bovra_edge_$(1)_$(2).gds build/schematic/bovra_edge_$(1)_$(2).spice &: build/gds/bovra_$(1).gds layout/edge_array.rb layout/ring.rb
+	@mkdir -p build/gds build/schematic
+	$$(KLAYOUT) -rd cell=bovra_$(1) -rd orientation=$(2) -rd out=build/gds/bovra_edge_$(1)_$(2).gds \
+	  -rd netlist=build/schematic/bovra_edge_$(1)_$(2).spice -r layout/edge_array.rb
+endef
+$(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),$(eval $(call edge_array,$(cell),$(orientation)))))
+
+# CHECKS
+# unit tests, rail traces and both sign-off runs all run; any failure fails the target
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) || status=1; \
+	signoff run signoff/bovra.toml || status=1; \
+	signoff run signoff/ring.toml || status=1; \
+	exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+rails: arrays
+	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS)
+
+signoff: all
+	signoff run signoff/bovra.toml
+	signoff run signoff/ring.toml
+
+# PLAN REVIEW DECKS
+# small stand-in circuits for the second review's cases; not a gate
+REVIEW := $(wildcard benches/review/*.sp)
+
+review:
+	@mkdir -p build/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	@for deck in $(REVIEW); do \
+	  name=$$(basename $$deck .sp); \
+	  (cd build/review && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.out 2>&1) || exit 1; \
+	  echo "$$name:"; grep -E "^[a-z_0-9]+ *= " build/review/$$name.out; \
+	done
+
+clean:
+	rm -rf build

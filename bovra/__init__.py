@@ -1,0 +1,1 @@
+"""Drivers of the Bovra pad-ring library."""

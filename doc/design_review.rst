@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed once before any design work (findings DR-1 to DR-13), and a second time by reading the plan and the specification (cases R2-1 to R2-5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" names the cell or issue that will cover it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A plain npn13G2 tail leaves the off-side pair transistor and the tail sharing the whole 3.6 V supply, 1.79 V Vce at ff and ffhot against vce_max 1.6 V.
+     - serious
+     - Degeneration and loads drop at least 0.8 V outside the two HBTs; vcm tracks iovdd and Vbe; SOA margin on every bench.
+     - Not covered yet: bovra_cml_buffer and its SOA check (the CML buffer issue). R2-4 shows the 0.8 V rule alone is not enough.
+   * - DR-2
+     - A pad-to-pad zap puts 3.6 to 3.8 V of reverse Vbe on the input HBTs, and the VBIC model shows no current.
+     - serious
+     - Two diodes in series each way between inp and inn in bovra_secondary_clamp; pad_zap checks the HBT junctions.
+     - Not covered yet: bovra_secondary_clamp and pad_zap.
+   * - DR-3
+     - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
+     - serious
+     - bovra_clamp_bus beside every pad pair, with its own benches.
+     - Not covered yet: bovra_clamp_bus (the hv and bus clamp issue) and the slice array LVS (the pad pair issue).
+   * - DR-4
+     - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
+     - serious
+     - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
+     - bovra_termination ties its substrate to iovss alone and passes LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. Slice array LVS is not covered yet (the pad pair issue).
+   * - DR-5
+     - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
+     - serious
+     - esd as two 5 um tracks, a vcm track, the bias track carries a voltage and the mirror splits it.
+     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation). The bias track and the mirror are not covered yet (bovra_cml_bias, bovra_bias_mirror).
+   * - DR-6
+     - The antenna-diode models hide the pad junction capacitance above 1 GHz behind kilo-ohms of series resistance.
+     - serious
+     - pad_cap by C-V at 10 MHz with a hand check; explicit junction capacitors in high-speed benches; ESD benches use the kit's ESD-diode model.
+     - Not covered yet: pad_cap with bovra_pad_pair.
+   * - DR-7
+     - The kit's bond-pad model is empty, so "with bond pad" added 0 fF.
+     - moderate
+     - Own bond-pad model from a klayout-pex extraction of the kit's bondpad PCell.
+     - Not covered yet: the bond-pad model test (the pad pair issue).
+   * - DR-8
+     - CI did not fit 60 minutes on 2 cores.
+     - serious
+     - Edge arrays use the kit's 1 um filler; bisection for maximum rate; a measured per-item budget.
+     - The edge arrays use sg13g2_Filler200; the CI budget note holds the run on two cores. Bisection is not covered yet (the CML buffer issue).
+   * - DR-9
+     - Full-length tracks load the high-speed nodes with 20 to 80 fF of stubs.
+     - moderate
+     - Fixed slice order; a signal track exists only between its users; an iovss shield between the signal groups.
+     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 19.5 fF on each of padp and padn. Maximum rate is not covered yet.
+   * - DR-10
+     - The pad ESD path crosses the rails on thin metal, about 0.8 V at 1.33 A that no clamp bench sees.
+     - moderate
+     - pad_path bench on an rc extraction with a resistance limit.
+     - Not covered yet: pad_path (the pad pair issue).
+   * - DR-11
+     - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
+     - moderate
+     - sg13_hv_nmos gate capacitors under the rails; a wider termination with a real decoupling capacitor.
+     - bovra_termination has 8.4 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). The clamp detectors are not covered yet.
+   * - DR-12
+     - CLASS PAD CORNER is not valid LEF; OpenROAD stops with LEFPARS-1 and ODB-0292 and the lef check does not notice.
+     - moderate
+     - CLASS PAD SPACER on sg13g2_cornerSite; a test reads every LEF in OpenROAD.
+     - tests/test_lef.py reads every committed LEF in OpenROAD and fails on any error or warning; a CLASS PAD CORNER LEF and a garbled LEF are among its cases.
+   * - DR-13
+     - Rebuilt views overwrote the committed ones, and a failed corner left stale Liberty.
+     - moderate
+     - Build into build/ and compare; the characteriser fails and leaves no file on any failed run.
+     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). The characteriser is not covered yet.
+
+Second review
+-------------
+
+Each case was run as one stand-in circuit at one corner with ``make review`` (benches/review, 2026-12-20). The blocks they touch are not built yet, so each rule is written into the part's description in the datasheet and the case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 22 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2-1
+     - With iovdd grounded and iovss floating, a positive pad zap also runs through R_ESD and the input HBT's base-collector junction into iovdd. The stand-in (kit ESD diodes, ideal 6 V bus clamp) put 34.6 mA into the junction at an 8.6 V pad, and 63.8 mA with one 2 kV Dp, while the secondary clamp's upper diode to esd carried about 1 uA. Returning that diode to iovdd cut the current only to 42.3 mA.
+     - serious
+     - pad_zap adds pad-to-iovdd zaps of both signs and bounds HBT junction current as well as voltage; where the secondary clamp returns is settled with that bench.
+     - Not covered yet: pad_zap, bovra_secondary_clamp (pending rows pad_zap_junctions and secondary_clamp_height).
+   * - R2-2
+     - The termination sits ahead of R_ESD, so vcm follows a positive zap through 50 ohm. In the stand-in, vcm reached 7.07 V within 0.4 ns and an emitter follower on vcm saw 3.77 V of reverse Vbe. The termination's decoupling gate sees the same voltage.
+     - serious
+     - A series rppd and a small clamp between vcm and every HBT of bovra_cml_bias; pad_zap includes the termination and the bias cell.
+     - Not covered yet: bovra_cml_bias and pad_zap (pending rows cml_bias_height and pad_zap_junctions).
+   * - R2-3
+     - 3.0 V iovdd is simulated only hot and -40 C only at 3.6 V. Two stand-in emitter followers shift to 1.02 to 1.04 V at 3.0 V and -40 C, 0.29 V below the lowest simulated level (1.31 V at ss). The case's own figures at -40 C were high, as Vbe there is 0.87 to 0.89 V.
+     - moderate
+     - Within each process corner, the buffer, converter and demonstrator benches step iovdd, vdd and temperature on their own and report the worst figure.
+     - Not covered yet: cml_buffer, cml_to_cmos and demo_link benches.
+   * - R2-4
+     - The rows name no input amplitude. In the stand-in pair at 3.6 V and 125 C, the tail's Vce reached 1.72 V at 1200 mV peak-to-peak against 1.6 V, and 1.49 V at 200 mV, so the 0.8 V rule bounds the sum and not each Vce.
+     - serious
+     - Rate, duty and SOA at both 200 mV and 1200 mV peak-to-peak differential at the pads, worst reported; each HBT's Vce budgeted on its own.
+     - Not covered yet: cml_buffer, cml_to_cmos and demo_link benches.
+   * - R2-5
+     - The maximum-rate method looks only at the eye, so a converter that swallows isolated bits can still show an open eye and pass a rate above its true limit. This held by reading the plan's definition; no simulation serves until the method exists.
+     - serious
+     - Sample at the eye centre and compare every bit with the sent PRBS7 after a fixed latency; any wrong bit fails that rate; a dropped-pulse test case.
+     - Not covered yet: the maximum-rate method (the CML buffer issue).
