@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work (findings DR-1 to DR-13), and a second time by reading the plan and the specification (cases R2-1 to R2-5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" names the cell or issue that will cover it.
+The plan had one review before any design work (findings DR-1 to DR-13) and a second one by reading the plan and the specification (cases R2-1 to R2-5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" names the cell or issue that will cover it.
 
 First review
 ------------
