@@ -59,7 +59,7 @@ First review
      - Full-length tracks load the high-speed nodes with 20 to 80 fF of stubs.
      - moderate
      - Fixed slice order; a signal track exists only between its users; an iovss shield between the signal groups.
-     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 19.5 fF on each of padp and padn. Maximum rate is not covered yet.
+     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 26.5 fF on each of padp and padn. Maximum rate is not covered yet.
    * - DR-10
      - The pad ESD path crosses the rails on thin metal, about 0.8 V at 1.33 A that no clamp bench sees.
      - moderate
@@ -69,7 +69,7 @@ First review
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate
      - sg13_hv_nmos gate capacitors under the rails; a wider termination with a real decoupling capacitor.
-     - bovra_termination has 8.4 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). The clamp detectors are not covered yet.
+     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). The clamp detectors are not covered yet.
    * - DR-12
      - CLASS PAD CORNER is not valid LEF; OpenROAD stops with LEFPARS-1 and ODB-0292 and the lef check does not notice.
      - moderate

@@ -2,7 +2,7 @@
 load File.join(File.dirname(__FILE__), "ring.rb")
 
 NAME = "bovra_termination"
-WIDTH = 30.0
+WIDTH = 20.0
 MIDDLE = WIDTH / 2
 
 # LEG RESISTORS
@@ -10,27 +10,30 @@ MIDDLE = WIDTH / 2
 # the head resistance balances the body's spread over corners, and the
 # total area sets the mismatch of the two legs.
 SEGMENTS = 4
-SEGMENT_W = 16.4
+SEGMENT_W = 16.6
 SEGMENT_L = 0.5
 SEGMENT_PITCH = 2.0
-LEG_X = 7.2                      # origin of the first padp segment
 LEG_Y = 146.0
 
 # DECOUPLING ROWS
 ROWS = 10
 ROW_Y = 8.0
-FINGERS = 6
+FINGERS = 4
 FINGER_W = 10.0
 GATE_L = 3.0
 TAP_H = 0.78
 TAP_GAP = 1.0
 TAP_X0 = 2.2
-TAP_X1 = 27.8
+TAP_X1 = WIDTH - 2.2
 
-# STRAPS
-PAD_STACK = [3.7, 11.0]
-IOVSS_STRAPS = [[2.3, 2.9], [27.1, 27.7]]
-VCM_BUS = [14.5, 15.5]
+# STRAPS AND STACKS
+PAD_PLATE_X0 = 2.2
+PAD_STACK = [3.7, 8.6]
+VCM_STACK = [MIDDLE - 0.4, MIDDLE + 0.4]
+SHIELD_STACK = [4.6, 5.4]
+SHIELD_LINE = [8.93, 9.23]
+IOVSS_STRAPS = [[2.3, 2.9], [WIDTH - 2.9, WIDTH - 2.3]]
+VCM_BUS = [MIDDLE - 0.4, MIDDLE + 0.4]
 
 B = BovraRing
 layout = B.new_layout
@@ -40,68 +43,74 @@ def rect(layout, cell, name, x0, y0, x1, y1)
   cell.shapes(BovraRing.layer(layout, name)).insert(BovraRing.box(x0, y0, x1, y1))
 end
 
+def mirrored(layout, cell, name, x0, y0, x1, y1)
+  rect(layout, cell, name, x0, y0, x1, y1)
+  rect(layout, cell, name, WIDTH - x1, y0, WIDTH - x0, y1)
+end
+
 def via1_column(layout, cell, x0, x1, y0, y1)
   BovraRing.cuts(layout, cell, "Via1", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
 end
 
 # LEGS
-# padp leg at R90, padn leg as its mirror about the cell centre
+# padp leg at R90 on the left, padn leg its mirror; the centre-tap heads of
+# the two legs face each other across the middle
+leg_x = MIDDLE - 0.61 - (SEGMENTS - 1) * SEGMENT_PITCH
 segment = B.device(layout, "rppd", { "w" => "#{SEGMENT_W}u", "l" => "#{SEGMENT_L}u" })
 SEGMENTS.times do |index|
-  x = LEG_X + index * SEGMENT_PITCH
+  x = leg_x + index * SEGMENT_PITCH
   B.place(top, segment, x, LEG_Y, 90, false)
   B.place(top, segment, WIDTH - x, LEG_Y, 90, true)
 end
 
-# one implant and one block over each leg, so the segments' own do not leave slivers
-leg_x0 = LEG_X - 1.11
-leg_x1 = LEG_X + (SEGMENTS - 1) * SEGMENT_PITCH + 0.61
+# one implant and one block over both legs, so the segments leave no slivers
 %w(pSD EXTBlock).each do |name|
-  rect(layout, top, name, leg_x0, LEG_Y - 0.2, leg_x1, LEG_Y + SEGMENT_W + 0.2)
-  rect(layout, top, name, WIDTH - leg_x1, LEG_Y - 0.2, WIDTH - leg_x0, LEG_Y + SEGMENT_W + 0.2)
+  rect(layout, top, name, leg_x - 1.11, LEG_Y - 0.2, WIDTH - leg_x + 1.11, LEG_Y + SEGMENT_W + 0.2)
 end
 
-# head strips of an R90 segment at origin x: outer (-0.93..-0.63), inner (0.13..0.43)
+# series links between heads; an R90 segment at origin x has its outer head
+# at x - 0.93 .. x - 0.63 and its inner head at x + 0.13 .. x + 0.43
 head_y0 = LEG_Y + 0.02
 head_y1 = LEG_Y + SEGMENT_W - 0.02
 (SEGMENTS - 1).times do |index|
-  x = LEG_X + index * SEGMENT_PITCH
-  rect(layout, top, "Metal1", x + 0.13, head_y0, x + SEGMENT_PITCH - 0.63, head_y1)
-  rect(layout, top, "Metal1", WIDTH - (x + SEGMENT_PITCH - 0.63), head_y0, WIDTH - (x + 0.13), head_y1)
+  x = leg_x + index * SEGMENT_PITCH
+  mirrored(layout, top, "Metal1", x + 0.13, head_y0, x + SEGMENT_PITCH - 0.63, head_y1)
 end
 
-pad_head = [LEG_X - 0.93, LEG_X - 0.63]
-centre_head = [LEG_X + (SEGMENTS - 1) * SEGMENT_PITCH + 0.13, LEG_X + (SEGMENTS - 1) * SEGMENT_PITCH + 0.43]
-[pad_head, centre_head].each do |x0, x1|
+pad_head = [leg_x - 0.93, leg_x - 0.63]
+tap_head = [MIDDLE - 0.48, MIDDLE - 0.18]
+[pad_head, tap_head].each do |x0, x1|
   via1_column(layout, top, x0, x1, head_y0, head_y1)
   via1_column(layout, top, WIDTH - x1, WIDTH - x0, head_y0, head_y1)
 end
 
 # TRACK STACKS
-tracks = B::TRACKS
-centre_of = ->(track) { (tracks[track][0][0] + tracks[track][0][1]) / 2 }
 # Pad stacks run along their tracks with many cuts, since every cut is in
 # series with the termination; vcm and the shield carry no signal current.
+centre_of = ->(track) { BovraRing::TRACKS[track][0].sum / 2 }
 stacks = [
-  [PAD_STACK[0], PAD_STACK[1], centre_of.("padp"), 1.6],
-  [WIDTH - PAD_STACK[1], WIDTH - PAD_STACK[0], centre_of.("padn"), 1.6],
-  [MIDDLE - 1.0, MIDDLE + 1.0, centre_of.("vcm"), 0.8],
-  [4.6, 5.4, centre_of.("shield"), 0.8],
+  [PAD_STACK[0], PAD_STACK[1], centre_of.("padp"), 1.2],
+  [WIDTH - PAD_STACK[1], WIDTH - PAD_STACK[0], centre_of.("padn"), 1.2],
+  [VCM_STACK[0], VCM_STACK[1], centre_of.("vcm"), 0.8],
+  [SHIELD_STACK[0], SHIELD_STACK[1], centre_of.("shield"), 0.8],
 ]
 holes = stacks.map do |x0, x1, y, height|
   B.holes_for(B.via_stack(layout, top, x0, x1, y, "Metal2", "TopMetal2", height))
 end
 
-# Metal2 plates from the stacks to the leg heads
+# Metal2 plates: each pad's a sheet from its leg's outer head to the end of
+# its stack, so that neither the head's position nor the stack's along the
+# leg sets the leg's wiring; the centre tap's over both inner heads
 plate_y0 = LEG_Y
 plate_y1 = LEG_Y + SEGMENT_W
-rect(layout, top, "Metal2", PAD_STACK[0], plate_y0, pad_head[1] + 0.03, plate_y1)
-rect(layout, top, "Metal2", WIDTH - pad_head[1] - 0.03, plate_y0, WIDTH - PAD_STACK[0], plate_y1)
-rect(layout, top, "Metal2", centre_head[0] - 0.03, plate_y0, WIDTH - centre_head[0] + 0.03, plate_y1)
+mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STACK[1], plate_y1)
+rect(layout, top, "Metal2", tap_head[0] - 0.03, plate_y0, WIDTH - tap_head[0] + 0.03, plate_y1)
 
-# shield down to the iovss strap
+# shield down to the iovss rail, between the padp stack and the centre tap
 shield_y = centre_of.("shield")
-rect(layout, top, "Metal2", IOVSS_STRAPS[0][0], shield_y - 0.4, 5.4, shield_y + 0.4)
+rect(layout, top, "Metal2", SHIELD_STACK[0], shield_y - 0.4, SHIELD_LINE[1], shield_y + 0.4)
+rect(layout, top, "Metal2", SHIELD_LINE[0], 126.5, SHIELD_LINE[1], shield_y + 0.4)
+B.cuts(layout, top, "Via2", SHIELD_LINE[0] + 0.05, 127.0, SHIELD_LINE[1] - 0.05, 133.5)
 
 # DECOUPLING ROWS
 # sg13_hv_nmos with drain, source and bulk on iovss, gate on vcm; each row
@@ -110,10 +119,13 @@ tap = B.device(layout, "ptap1", { "w" => "#{TAP_X1 - TAP_X0}u", "l" => "#{TAP_H}
 cap = B.device(layout, "nmosHV", { "w" => "#{FINGERS * FINGER_W}u", "l" => "#{GATE_L}u", "ng" => "#{FINGERS}" })
 active_w = RBA::Region.new(cap.begin_shapes_rec(B.layer(layout, "Activ"))).bbox.width * layout.dbu
 cap_x = MIDDLE - active_w / 2
-diffusion_pitch = 0.38 + GATE_L
+finger_pitch = 0.38 + GATE_L
+row_pitch = TAP_H + TAP_GAP + FINGER_W + 0.7 + TAP_GAP
 
-y = ROW_Y
-ROWS.times do
+tap_rows = []
+ROWS.times do |row|
+  y = ROW_Y + row * row_pitch
+  tap_rows << y
   B.place(top, tap, TAP_X0, y)
   a0 = y + TAP_H + TAP_GAP
   a1 = a0 + FINGER_W
@@ -121,42 +133,42 @@ ROWS.times do
 
   # drains and sources down to the tie below
   (FINGERS + 1).times do |index|
-    x = cap_x + 0.07 + index * diffusion_pitch
+    x = cap_x + 0.07 + index * finger_pitch
     rect(layout, top, "Metal1", x, y + 0.4, x + 0.16, a0)
   end
 
   # gate bar over the finger ends
   first_gate = cap_x + 0.34
-  last_gate = cap_x + 0.34 + (FINGERS - 1) * diffusion_pitch + GATE_L
+  last_gate = first_gate + (FINGERS - 1) * finger_pitch + GATE_L
   rect(layout, top, "GatPoly", first_gate, a1 + 0.1, last_gate, a1 + 0.7)
   FINGERS.times do |index|
-    gx = first_gate + index * diffusion_pitch
+    gx = first_gate + index * finger_pitch
     B.cuts(layout, top, "Cont", gx + 0.3, a1 + 0.32, gx + GATE_L - 0.3, a1 + 0.48)
   end
   rect(layout, top, "Metal1", first_gate, a1 + 0.2, last_gate, a1 + 0.6)
   rect(layout, top, "ThickGateOx", cap_x - 0.27, a0 - 0.52, cap_x + active_w + 0.27, a1 + 1.04)
   via1_column(layout, top, VCM_BUS[0], VCM_BUS[1], a1 + 0.2, a1 + 0.6)
-
-  y = a1 + 0.7 + TAP_GAP
 end
-B.place(top, tap, TAP_X0, y)
+last_tap = ROW_Y + ROWS * row_pitch
+tap_rows << last_tap
+B.place(top, tap, TAP_X0, last_tap)
 
-# ties to iovss on Metal2, and down to the Metal3 rail pieces
-(ROWS + 1).times do |index|
-  ty = ROW_Y + index * (TAP_H + TAP_GAP + FINGER_W + 0.7 + TAP_GAP)
+# ties strapped to the iovss rail pieces on Metal2
+tap_rows.each do |ty|
   IOVSS_STRAPS.each do |x0, x1|
     via1_column(layout, top, [x0, TAP_X0 + 0.19].max, [x1, TAP_X1 - 0.19].min, ty + 0.09, ty + 0.69)
   end
 end
-rect(layout, top, "Metal2", IOVSS_STRAPS[0][0], ROW_Y, IOVSS_STRAPS[0][1], shield_y + 0.4)
-rect(layout, top, "Metal2", IOVSS_STRAPS[1][0], ROW_Y, IOVSS_STRAPS[1][1], y + TAP_H)
+IOVSS_STRAPS.each do |x0, x1|
+  rect(layout, top, "Metal2", x0, ROW_Y, x1, last_tap + TAP_H)
+end
 B::RAILS.select { |net, metals, _| net == "iovss" && metals.include?("Metal3") }.each do |_, _, spans|
   spans.each do |y0, y1|
     IOVSS_STRAPS.each { |x0, x1| B.cuts(layout, top, "Via2", x0 + 0.05, [y0, ROW_Y].max + 0.3, x1 - 0.05, y1 - 0.3) }
   end
 end
 
-# vcm bus from the centre plate to the lowest gate bar
+# vcm bus from the centre-tap plate to the lowest gate bar
 rect(layout, top, "Metal2", VCM_BUS[0], ROW_Y + TAP_H + TAP_GAP + FINGER_W, VCM_BUS[1], plate_y0 + 1.0)
 
 # RAILS, TRACKS AND PORTS

@@ -6,11 +6,11 @@ Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The ra
 
 A 100 ohm differential termination for the pad pair, with its centre tap on the vcm track and decoupled to iovss. It sits between bovra_pad_pair and bovra_secondary_clamp, ahead of R_ESD.
 
-Each leg, padp to vcm and padn to vcm, is a chain of four rppd segments, w 16.4 um and l 0.5 um. At the least length the contact heads carry about a third of the resistance, and their temperature and corner behaviour runs against the body's, which narrows the spread over corners to about 13%. The four segments give the legs enough area for 2% balance under mismatch. The padn leg is the mirror of the padp leg about the cell centre.
+Each leg, padp to vcm and padn to vcm, is a chain of four rppd segments, w 16.6 um and l 0.5 um, standing upright under the tracks. At the least length the contact heads carry about a third of the resistance, and their temperature and corner behaviour runs against the body's, which narrows the spread over corners to about 13%. The four segments give the legs enough area for 2% balance under mismatch. The padn leg is the mirror of the padp leg about the cell centre, and the two centre-tap heads face each other across the middle under one Metal2 plate.
 
-The centre tap is decoupled by ten rows of sg13_hv_nmos gate (six fingers of 10 um by 3 um each, 1800 um2 in all) under the iovss and iovdd rails, with drain, source and bulk on iovss. Every row sits between ptap rows, which are the cell's only substrate ties and are strapped to iovss on Metal2. Hand check of the decoupling: the model's thick oxide is 7.43 nm, so Cox is 4.65 fF/um2 and 1800 um2 gives 8.37 pF, against 8.36 pF simulated at tt.
+The centre tap is decoupled by ten rows of sg13_hv_nmos gate (four fingers of 10 um by 3 um each, 1200 um2 in all) under the iovss and iovdd rails, with drain, source and bulk on iovss. Every row sits between ptap rows, which are the cell's only substrate ties and are strapped to iovss on Metal2. Hand check of the decoupling: the model's thick oxide is 7.43 nm, so Cox is 4.65 fF/um2 and 1200 um2 gives 5.58 pF, against 5.61 pF simulated at tt.
 
-The pad via stacks run 7.3 um along their tracks, with three TopVia2, eight TopVia1 and 54 cuts on each of Via2 to Via4. The rc extraction still puts about 4 ohm of wiring in series with the legs (101.9 ohm at tt against 97.6 ohm on the schematic, `signoff sim ... --schematic`), and the legs are sized for it, so the cell is signed off with wire resistance extracted.
+The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1 and 36 cuts on each of Via2 to Via4, and land on a Metal2 sheet that covers the whole leg. The rc extraction still puts 5.3 ohm of wiring in series with the legs at tt (101.7 ohm against 96.4 ohm from `signoff sim signoff/bovra.toml termination --schematic`), and the legs are sized for it, so the cell is signed off with wire resistance extracted.
 
 | port | layer | function |
 |---|---|---|
@@ -23,11 +23,11 @@ The pad via stacks run 7.3 um along their tracks, with three TopVia2, eight TopV
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| rdiff_ohm | 101.9 | 106.8 | 96.8 | 93.9 | 90 to 110 |
-| c_tap_pf | 8.36 | 7.98 | 8.73 | 8.65 | at least 3.2 (own row) |
-| balance_pct, worst of 30 mismatch samples | 1.25 | | | | at most 2 |
+| rdiff_ohm | 101.7 | 106.6 | 96.7 | 93.8 | 90 to 110 |
+| c_tap_pf | 5.61 | 5.36 | 5.86 | 5.80 | at least 3.2 (own row) |
+| balance_pct, worst of 30 mismatch samples | 0.93 | | | | at most 2 |
 
-Without mismatch the legs differ by 0.40% at tt, from the wiring of the two pad stacks. The cell is 30 um wide and 5400 um2. The extracted wiring is 19.5 fF on each of padp and padn and 573 fF on the whole cell.
+Without mismatch the legs differ by 0.24% at tt, from the wiring of the two pad stacks. The cell is 20 um wide and 3600 um2, two thirds of the 30 um the plan first allowed. The extracted wiring is 26.5 fF on each of padp and padn and 441 fF on the whole cell.
 
 During a positive pad zap, vcm follows the pad through one leg. In the second review's stand-in (R2-2, `make review`) vcm reached 7.07 V within 0.4 ns, and the decoupling gate oxide sees that voltage. pad_zap, which is not built yet, must hold the termination and the bias cell inside the zapped circuit and judge this gate against its transient limit.
 
