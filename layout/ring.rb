@@ -34,7 +34,6 @@ module BovraRing
     ["vss", %w(Metal4), [[162.2, 178.0]]],
     ["vss", %w(Metal5 TopMetal1), [[160.0, 178.0]]],
   ]
-  RAIL_NETS = %w(iovss iovdd vdd vss)
 
   # OWN TRACKS ON TOPMETAL2
   TRACKS = {
@@ -97,15 +96,15 @@ module BovraRing
   end
 
   # VIA STACKS
-  # cut size, cut space, enclosure below, enclosure above, lower metal, upper metal
+  # cut size, cut space, enclosure below, enclosure above
   CUT_RULES = {
-    "Cont" => [0.16, 0.18, 0.07, 0.05, nil, "Metal1"],
-    "Via1" => [0.19, 0.22, 0.05, 0.05, "Metal1", "Metal2"],
-    "Via2" => [0.19, 0.22, 0.05, 0.05, "Metal2", "Metal3"],
-    "Via3" => [0.19, 0.22, 0.05, 0.05, "Metal3", "Metal4"],
-    "Via4" => [0.19, 0.22, 0.05, 0.05, "Metal4", "Metal5"],
-    "TopVia1" => [0.42, 0.42, 0.1, 0.42, "Metal5", "TopMetal1"],
-    "TopVia2" => [0.9, 1.06, 0.5, 0.5, "TopMetal1", "TopMetal2"],
+    "Cont" => [0.16, 0.18, 0.07, 0.05],
+    "Via1" => [0.19, 0.22, 0.05, 0.05],
+    "Via2" => [0.19, 0.22, 0.05, 0.05],
+    "Via3" => [0.19, 0.22, 0.05, 0.05],
+    "Via4" => [0.19, 0.22, 0.05, 0.05],
+    "TopVia1" => [0.42, 0.42, 0.1, 0.42],
+    "TopVia2" => [0.9, 1.06, 0.5, 0.5],
   }
   # wider space in one direction for arrays beyond this many rows and columns
   ARRAY_RULES = {
@@ -123,7 +122,7 @@ module BovraRing
 
   # Cut array filling a box, centred; a box smaller than one cut still gets one.
   def self.cuts(layout, cell, cut, x0, y0, x1, y1)
-    size, space, _, _, _, _ = CUT_RULES.fetch(cut)
+    size, space, _, _ = CUT_RULES.fetch(cut)
     count = ->(length, gap) { [((length + gap) / (size + gap)).floor, 1].max }
     nx = count.(x1 - x0, space)
     ny = count.(y1 - y0, space)
@@ -165,7 +164,7 @@ module BovraRing
     end
     (first...last).each do |index|
       cut = CUTS[index]
-      _, _, below, above, _, _ = CUT_RULES.fetch(cut)
+      _, _, below, above = CUT_RULES.fetch(cut)
       lower = landings[METALS[index]].enlarged(-(below / DBU).round, -(below / DBU).round)
       upper = landings[METALS[index + 1]].enlarged(-(above / DBU).round, -(above / DBU).round)
       inner = lower & upper
