@@ -23,6 +23,7 @@ FINGER_W = 10.0
 GATE_L = 3.0
 TAP_H = 0.78
 TAP_GAP = 1.0
+GATE_BAR = 0.7                   # poly bar over the finger ends
 TAP_X0 = 2.2
 TAP_X1 = WIDTH - 2.2
 
@@ -78,7 +79,8 @@ head_y1 = LEG_Y + SEGMENT_W - 0.02
 end
 
 pad_head = [leg_x - 0.93, leg_x - 0.63]
-tap_head = [MIDDLE - 0.48, MIDDLE - 0.18]
+last_segment = leg_x + (SEGMENTS - 1) * SEGMENT_PITCH
+tap_head = [last_segment + 0.13, last_segment + 0.43]
 [pad_head, tap_head].each do |x0, x1|
   via1_column(layout, top, x0, x1, head_y0, head_y1)
   via1_column(layout, top, WIDTH - x1, WIDTH - x0, head_y0, head_y1)
@@ -120,7 +122,7 @@ cap = B.device(layout, "nmosHV", { "w" => "#{FINGERS * FINGER_W}u", "l" => "#{GA
 active_w = RBA::Region.new(cap.begin_shapes_rec(B.layer(layout, "Activ"))).bbox.width * layout.dbu
 cap_x = MIDDLE - active_w / 2
 finger_pitch = 0.38 + GATE_L
-row_pitch = TAP_H + TAP_GAP + FINGER_W + 0.7 + TAP_GAP
+row_pitch = TAP_H + TAP_GAP + FINGER_W + GATE_BAR + TAP_GAP
 
 tap_rows = []
 ROWS.times do |row|
@@ -140,7 +142,7 @@ ROWS.times do |row|
   # gate bar over the finger ends
   first_gate = cap_x + 0.34
   last_gate = first_gate + (FINGERS - 1) * finger_pitch + GATE_L
-  rect(layout, top, "GatPoly", first_gate, a1 + 0.1, last_gate, a1 + 0.7)
+  rect(layout, top, "GatPoly", first_gate, a1 + 0.1, last_gate, a1 + GATE_BAR)
   FINGERS.times do |index|
     gx = first_gate + index * finger_pitch
     B.cuts(layout, top, "Cont", gx + 0.3, a1 + 0.32, gx + GATE_L - 0.3, a1 + 0.48)
