@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-CELLS := bovra_termination
+CELLS := bovra_termination bovra_clamp_lv
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 
@@ -29,6 +29,9 @@ arrays: $(ARRAY_GDS)
 build/gds/%.gds: layout/%.rb layout/ring.rb
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd out=$@ -r $<
+
+# cells drawn by the clamp generator
+$(filter build/gds/bovra_clamp_%,$(GDS)): layout/clamp.rb
 
 # LEF ABSTRACTS
 build/lef/%.lef: build/gds/%.gds bovra/lef.py

@@ -34,7 +34,7 @@ First review
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination ties its substrate to iovss alone and passes LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. Slice array LVS is not covered yet (the pad pair issue).
+     - bovra_termination and bovra_clamp_lv tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The two bovra_clamp_lv edge arrays passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour. Slice array LVS is not covered yet (the pad pair issue).
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious
@@ -69,7 +69,7 @@ First review
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate
      - sg13_hv_nmos gate capacitors under the rails; a wider termination with a real decoupling capacitor.
-     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). The clamp detectors are not covered yet.
+     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). bovra_clamp_lv's detector is 2.79 pF of sg13_hv_nmos gate and about 350 kohm of rppd under the iovss and iovdd rails; clamp_lv_esd, clamp_lv_power and clamp_lv_hbm pass at four corners, and tests/test_clamp_lv.py holds the time constant to the drawn R and C. The hv and bus clamp detectors are not covered yet.
    * - DR-12
      - CLASS PAD CORNER is not valid LEF; OpenROAD stops with LEFPARS-1 and ODB-0292 and the lef check does not notice.
      - moderate

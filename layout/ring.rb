@@ -8,6 +8,7 @@ module BovraRing
 
   LAYERS = {
     "Activ" => [1, 0], "GatPoly" => [5, 0], "Cont" => [6, 0], "pSD" => [14, 0], "NWell" => [31, 0],
+    "SalBlock" => [28, 0],
     "ThickGateOx" => [44, 0],
     "Metal1" => [8, 0], "Via1" => [19, 0], "Metal2" => [10, 0], "Via2" => [29, 0],
     "Metal3" => [30, 0], "Via3" => [49, 0], "Metal4" => [50, 0], "Via4" => [66, 0],

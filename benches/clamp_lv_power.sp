@@ -1,0 +1,22 @@
+* clamp_lv_power: bovra_clamp_lv stays off while vdd ramps up in 1 ms and in 10 us
+
+* Two copies of the cell, one for each ramp, and a transient for each, with
+* a step a fiftieth of its ramp. The 3.3 V domain is held at vddio and both
+* grounds at 0. The figure is the highest voltage the clamp gate trig
+* reaches, during the ramp and for a tenth of it after.
+.param t_slow = 1m
+.param t_fast = 10u
+
+xslow iovdd 0 vslow 0 bovra_clamp_lv
+xfast iovdd 0 vfast 0 bovra_clamp_lv
+vio iovdd 0 {vddio}
+vslow vslow 0 pwl(0 0 {t_slow} {vdd})
+vfast vfast 0 pwl(0 0 {t_fast} {vdd})
+
+.control
+tran 200n 11u
+meas tran trigger_10us_v max v(xfast.trig)
+tran 20u 1.1m
+meas tran trigger_1ms_v max v(xslow.trig)
+.endc
+.end

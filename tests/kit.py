@@ -1,0 +1,73 @@
+"""Runs small ngspice decks on the kit's models at one of the specification's corners."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "bovra.limits.toml"
+FIGURE = re.compile(r"^([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
+
+
+def models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def corner(name):
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    found = [c for c in corners if c["name"] == name]
+    if len(found) != 1:
+        raise RuntimeError(f"no corner {name} in the specification")
+    return found[0]
+
+
+def header(name):
+    """Model, temperature and parameter lines for a corner, as signoff writes them."""
+    c = corner(name)
+    lib = models()
+    lines = [
+        f".lib {lib}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {lib}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {lib}/cornerRES.lib res_{c.get('res', 'typ')}",
+        f".lib {lib}/cornerCAP.lib cap_{c.get('cap', 'typ')}",
+        f".lib {lib}/cornerHBT.lib hbt_{c.get('hbt', 'typ')}",
+        f".lib {lib}/cornerDIO.lib dio_{c['process']}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in c.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def prepare(folder):
+    """The kit's ngspice start-up file, which loads its compiled models."""
+    shutil.copy(models().parent / ".spiceinit", Path(folder) / ".spiceinit")
+
+
+def run(deck, folder, name="run"):
+    """Writes the deck into folder, runs ngspice, and returns the printed figures."""
+    prepare(folder)
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log.splitlines()):
+        raise RuntimeError(f"ngspice failed on {path}; see {name}.log")
+    return figures(log)

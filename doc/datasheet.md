@@ -31,6 +31,46 @@ Without mismatch the legs differ by 0.24% at tt, from the wiring of the two pad 
 
 During a positive pad zap, vcm follows the pad through one leg. In the second review's stand-in (R2-2, `make review`) vcm reached 7.07 V within 0.4 ns, and the decoupling gate oxide sees that voltage. pad_zap, which is not built yet, must hold the termination and the bias cell inside the zapped circuit and judge this gate against its transient limit.
 
+## bovra_clamp_lv
+
+The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp's fingers, the detector's R and C and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus are to come from it.
+
+- Clamp device: sg13_lv_nmos, L 0.13 um, 120 fingers of 8.5 um (1020 um). The fingers lie along x in two bands, one under each clamped rail, with two columns to a band and one poly gate bar between them. Each source and drain row rises on its own via stack: in the lower band the sources go straight into the vss Metal3 rail and the drains through Metal3 islands into the vdd Metal4 rail, and the upper band the other way round. The islands are holes in the Metal3 rail that run along x, so the rail still carries current along the ring.
+- Detector: sixteen rppd segments, w 0.5 um and l 42 um, in a meander (about 350 kohm at tt), from vdd to det; five rows of sg13_hv_nmos gate, 4 fingers of 12 um by 2.5 um each (600 um2, 2.79 pF by hand), from det to vss. Both lie under the iovss and iovdd rails, as DR-11 asks.
+- Driver: sg13_lv_pmos, 2 fingers of 4 um, from vdd to the clamp gate trig, gate on det. Keeper: sg13_lv_nmos, 1 um by 0.5 um, from trig to vss, gate on det.
+- Substrate ties on iovss only: ptap strips along both sides of the lower part and a ptap row below each band. No tie comes nearer the cell's sides than 0.8 um, because the guard rings of the kit's I/O cells reach up to 0.5 um into a neighbour with NWell and pSD.
+
+The width is set between two rows. The overshoot at ss needs width, and the leakage at ffhot allows at most about 1.15 mm of 8.5 um fingers. Narrow fingers leak less per um at ff 125 C (12.3 nA/um at 8 um against 16.4 nA/um at 17 um, one finger at 1.32 V) for almost the same on-current, so the clamp uses two short columns rather than one long one.
+
+| port | layer | function |
+|---|---|---|
+| vdd | rails | clamped rail |
+| vss | rails | clamp ground |
+| iovss | rails | substrate ties |
+| iovdd | rails | passing through |
+
+Figures from `signoff run signoff/bovra.toml` on the extracted netlist (rc):
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| clamp_lv_esd i_clamp_ma | 205.5 | 198.3 | 210.3 | 211.1 | at least 100 |
+| clamp_lv_esd i_drive_ma | 0.234 | 0.208 | 0.255 | 0.189 | reported only |
+| clamp_lv_power trigger_1ms_v | 0.028 | 0.013 | 0.040 | 0.019 | at most 0.2 |
+| clamp_lv_power trigger_10us_v | 0.103 | 0.079 | 0.108 | 0.067 | at most 0.2 |
+| clamp_lv_hbm v_peak_v | 2.20 | 2.77 | 1.89 | 2.17 | at most 3.0 |
+| clamp_lv_hbm on_time_ns | 963 | 969 | 962 | 1008 | at least 400 |
+| clamp_lv_leak i_leak_na | 53.8 | 408 | 15.0 | 13,040 | 100, 2000, 50, 15,000 |
+
+The cell is 20 um wide, 3600 um2, which meets the stretch row (a quarter of the kit's IOPadVdd). The extracted wiring is 924 fF over the whole cell.
+
+Bench conditions. clamp_lv_esd ramps a source from 0 to 3.0 V in 10 ns through 10 ohm onto vdd, with vss, iovss and iovdd at 0 and no supply, as in section IV.B and Fig. 8 of the ESD paper. Its figures are read from zero-volt sources that benches/clamp_esd.py puts in series with the clamp fingers' drains and the driver's drain in a flat copy of the extracted netlist, since an extracted netlist names its devices by number. clamp_lv_power ramps vdd from 0 in 1 ms and in 10 us and reports the highest voltage on trig, as in Fig. 7. clamp_lv_hbm drives vdd from a 2 kV waveform behind 1.5 kohm (1.33 A short-circuit peak, 10 ns linear rise, 150 ns decay) with vss grounded and nothing powered; on_time_ns is the time trig stays above one finger's saturation threshold at the corner (the gate voltage at 100 nA x W/L with the corner's vdd on the drain). clamp_lv_leak holds vdd at the corner's value and reads its current.
+
+The driver's peak current into the clamp gate is the figure that stands for the paper's substrate-trigger current. The paper's detector drives more than 30 mA into the SCR's trigger node (section IV.B, Fig. 8); ours drives 0.19 to 0.26 mA, since it only has to charge the clamp's gate as fast as the 10 ns ramp rises.
+
+Hand checks, in tests/test_clamp_lv.py on the schematic: the detector's time constant for a 50 mV step on vdd is 0.91 us at tt, against 0.97 us from the drawn 349 kohm of rppd bodies (260 ohm per square) and 2.79 pF of gate (600 um2 at 4.65 fF/um2). The clamp_lv_leak bench gives 13.05 uA at ffhot, against 12.86 uA from 1020 um times one 8.5 um finger's 12.61 nA/um. tests/test_clamp_esd.py compares the ammeter figures with the model's own drain currents on the schematic at tt (within 2%).
+
+The planted fault detector_resistor_open (tests/faults/detector_resistor_open.patch) leaves the first rppd segment unjoined to vdd, in the generator and in the schematic. With det floating, the clamp gate follows vdd at power-up: clamp_lv_power reads 1.08 to 1.32 V on trig, and signoff reports the fault caught by clamp_lv_power_1ms.
+
 ## Rules for parts not built yet
 
 These come from the second review of the plan (R2-1 to R2-5 in the design review). Each stands on the pending list until its part is built.
