@@ -6,6 +6,7 @@ BovraClamp.build(
   name: "bovra_clamp_lv",
   width: 20.0,
   kind: "lv",
+  rails: { drain: "vdd", source: "vss" },
   # 120 fingers of 8.5 um at L 0.13: 1020 um, sized between the overshoot at
   # ss and the leakage at ffhot
   clamp: { finger_w: 8.5, l: 0.13, fingers: 30 },

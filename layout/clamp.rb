@@ -20,7 +20,7 @@ module BovraClamp
   }
 
   # CLAMP BANDS
-  FINGER_PITCH = 0.51              # sg13_lv_nmos PCell, contacted
+  PITCH_OVER_L = 0.38              # contacted finger pitch of the kit's MOS PCells, less L
   STRIP_H = 0.25                   # Metal1 and Metal2 over each source or drain
   COLUMN_X = [1.05, 18.95]         # outer Activ edges of the two columns
   GATE_BAR = [9.7, 10.3]           # poly bar between the columns
@@ -46,8 +46,8 @@ module BovraClamp
   R_Y0 = 3.0
   R_PITCH = 1.0
   R_W = 0.5
-  VDD_LINE = [1.4, 2.2]            # Metal2, drain rail down to the detector
-  VSS_LINE = [16.6, 17.2]          # Metal2, source rail down to the capacitor
+  DRAIN_LINE = [1.4, 2.2]          # Metal2, drain rail down to the detector and driver
+  SOURCE_LINE = [16.6, 17.2]       # Metal2, source rail down to the capacitor and keeper
   DET_LINE = [18.1, 18.7]          # Metal2, detector node
   CAP_X = 3.0
   STACK_Y = 137.8
@@ -95,15 +95,16 @@ module BovraClamp
     w = c[:finger_w]
     fingers = c[:fingers]
     device = B.device(layout, kind["nmos"], { "w" => "#{fingers * w}u", "l" => "#{c[:l]}u", "ng" => "#{fingers}" })
-    length = fingers * FINGER_PITCH + 0.3
+    pitch = c[:l] + PITCH_OVER_L
     columns = [[COLUMN_X[0], COLUMN_X[0] + w], [COLUMN_X[1] - w, COLUMN_X[1]]]
     raise "finger width #{w} leaves no room for the gate bar" if columns[0][1] + 0.15 > GATE_BAR[0] + 1e-6
 
     p[:bands].each do |band|
       y0 = band[:y]
+      check_band(p, band, y0, y0 + fingers * pitch + 0.3)
       columns.each { |x0, x1| B.place(top, device, x1, y0, 90, false) }
       (fingers + 1).times do |index|
-        yc = y0 + 0.15 + index * FINGER_PITCH
+        yc = y0 + 0.15 + index * pitch
         columns.each do |x0, x1|
           rect(layout, top, "Metal1", x0, yc - STRIP_H / 2, x1, yc + STRIP_H / 2)
           row(layout, top, "Via1", x0, x1, yc)
@@ -124,7 +125,7 @@ module BovraClamp
 
       # gate bar joining the finger ends of both columns
       g0 = y0 + 0.34
-      g1 = y0 + 0.34 + (fingers - 1) * FINGER_PITCH + c[:l]
+      g1 = y0 + 0.34 + (fingers - 1) * pitch + c[:l]
       rect(layout, top, "GatPoly", GATE_BAR[0], g0, GATE_BAR[1], g1)
       column(layout, top, "Cont", GATE_BAR.sum / 2, g0 + 0.02, g1 - 0.02)
     end
@@ -153,11 +154,11 @@ module BovraClamp
     end
 
     # ends: the first segment to the drain rail's line, the last to det
-    rect(layout, top, "Metal1", VDD_LINE[0], high[0], xs[0] + R_W - 0.02, high[1])
-    row(layout, top, "Via1", VDD_LINE[0] + 0.1, VDD_LINE[1] - 0.1, high.sum / 2)
+    rect(layout, top, "Metal1", DRAIN_LINE[0], high[0], xs[0] + R_W - 0.02, high[1])
+    row(layout, top, "Via1", DRAIN_LINE[0] + 0.1, DRAIN_LINE[1] - 0.1, high.sum / 2)
     rect(layout, top, "Metal1", xs[-1] + 0.02, high[0], DET_LINE[1], high[1])
     row(layout, top, "Via1", DET_LINE[0], DET_LINE[1], high.sum / 2)
-    rect(layout, top, "Metal2", VDD_LINE[0], high[0] - 0.1, VDD_LINE[1], STACK_Y + 0.4)
+    rect(layout, top, "Metal2", DRAIN_LINE[0], high[0] - 0.1, DRAIN_LINE[1], STACK_Y + 0.4)
     rect(layout, top, "Metal2", DET_LINE[0], high[0] - 0.1, DET_LINE[1], high[1] + 0.1)
     R_Y0 + l + 0.61
   end
@@ -182,8 +183,8 @@ module BovraClamp
       first_a0 ||= a0
       last_a1 = a1
       B.place(top, cap, CAP_X, a0)
-      rect(layout, top, "Metal1", CAP_X, y, VSS_LINE[1], y + 0.4)
-      row(layout, top, "Via1", VSS_LINE[0], VSS_LINE[1], y + 0.2)
+      rect(layout, top, "Metal1", CAP_X, y, SOURCE_LINE[1], y + 0.4)
+      row(layout, top, "Via1", SOURCE_LINE[0], SOURCE_LINE[1], y + 0.2)
       (fingers + 1).times do |i|
         x = CAP_X + 0.07 + i * pitch
         rect(layout, top, "Metal1", x, y + 0.4, x + 0.16, a0)
@@ -200,7 +201,7 @@ module BovraClamp
       y = a1 + 0.9
     end
     rect(layout, top, "ThickGateOx", CAP_X - 0.27, first_a0 - 0.52, CAP_X + active_w + 0.27, last_a1 + 1.04)
-    rect(layout, top, "Metal2", VSS_LINE[0], y_start + 0.9, VSS_LINE[1], STACK_Y + 0.4)
+    rect(layout, top, "Metal2", SOURCE_LINE[0], y_start + 0.9, SOURCE_LINE[1], STACK_Y + 0.4)
     rect(layout, top, "Metal2", DET_LINE[0], y_start - 0.5, DET_LINE[1], last_a1 + 0.7)
     y
   end
@@ -258,7 +259,7 @@ module BovraClamp
         column(layout, top, "Via1", x + 0.08, trig_y - 0.25, trig_y + 0.25)
       end
     end
-    rect(layout, top, "Metal2", VDD_LINE[0], feed_y - 0.2, pmos_x + pmos_w, feed_y + 0.2)
+    rect(layout, top, "Metal2", DRAIN_LINE[0], feed_y - 0.2, pmos_x + pmos_w, feed_y + 0.2)
     kx = keeper_x + 0.07
     rect(layout, top, "Metal1", kx - 0.025, trig_y - 0.25, kx + 0.185, trig_y + 0.25)
     column(layout, top, "Via1", kx + 0.08, trig_y - 0.25, trig_y + 0.25)
@@ -267,24 +268,47 @@ module BovraClamp
 
     # keeper source to the source rail's line
     ks = keeper_x + 0.07 + kp[:l] + 0.38
-    rect(layout, top, "Metal1", ks, a0, VSS_LINE[1], a0 + 0.4)
-    row(layout, top, "Via1", VSS_LINE[0], VSS_LINE[1], a0 + 0.2)
+    rect(layout, top, "Metal1", ks, a0, SOURCE_LINE[1], a0 + 0.4)
+    row(layout, top, "Via1", SOURCE_LINE[0], SOURCE_LINE[1], a0 + 0.2)
 
     # the strap from here to the top band
-    top_y = p[:bands].map { |band| band[:y] }.max + p[:clamp][:fingers] * FINGER_PITCH + 0.3
+    c = p[:clamp]
+    top_y = p[:bands].map { |band| band[:y] }.max + c[:fingers] * (c[:l] + PITCH_OVER_L) + 0.3
     rect(layout, top, "Metal1", STRAP[0], trig_y - 0.25, STRAP[1], top_y)
     label(layout, top, "trig", "Metal1", STRAP.sum / 2, STACK_Y)
     label(layout, top, "det", "Metal2", DET_LINE.sum / 2, gate_y[1] - 0.5)
   end
 
-  # Stacks from the two lines up to tabs under the clamped rails.
+  # Stacks from the two lines up to tabs under the lowest band, each on the
+  # lowest metal where its rail lies over that band.
   def self.rail_stacks(layout, top, p)
-    drain_top = "Metal4"
-    source_top = "Metal3"
-    B.via_stack(layout, top, VDD_LINE[0] + 0.6, 6.0, STACK_Y, "Metal1", drain_top)
-    rect(layout, top, drain_top, VDD_LINE[0] + 0.6, STACK_Y - 0.4, 6.0, 140.2)
-    B.via_stack(layout, top, 14.0, VSS_LINE[1] + 0.8, STACK_Y, "Metal1", source_top)
-    rect(layout, top, source_top, 14.0, STACK_Y - 0.4, VSS_LINE[1] + 0.8, 140.2)
+    band_y = p[:bands].map { |band| band[:y] }.min
+    drain_top = rail_metal(p[:rails][:drain], band_y)
+    source_top = rail_metal(p[:rails][:source], band_y)
+    B.via_stack(layout, top, DRAIN_LINE[0] + 0.6, 6.0, STACK_Y, "Metal1", drain_top)
+    rect(layout, top, drain_top, DRAIN_LINE[0] + 0.6, STACK_Y - 0.4, 6.0, band_y - 0.1)
+    B.via_stack(layout, top, 14.0, SOURCE_LINE[1] + 0.8, STACK_Y, "Metal1", source_top)
+    rect(layout, top, source_top, 14.0, STACK_Y - 0.4, SOURCE_LINE[1] + 0.8, band_y - 0.1)
+  end
+
+  # The lowest metal on which the ring puts `net` over height y.
+  def self.rail_metal(net, y)
+    B::METALS.find do |metal|
+      B::RAILS.any? { |n, metals, spans| n == net && metals.include?(metal) && spans.any? { |y0, y1| y0 <= y && y <= y1 } }
+    end or raise "no #{net} rail over y #{y}"
+  end
+
+  # A band needs its direct side's rail on Metal3 and the other side's on
+  # Metal4 over all its rows.
+  def self.check_band(p, band, y0, y1)
+    direct = p[:rails][band[:direct]]
+    other = p[:rails][band[:direct] == :source ? :drain : :source]
+    [[direct, "Metal3"], [other, "Metal4"]].each do |net, metal|
+      covered = B::RAILS.any? do |n, metals, spans|
+        n == net && metals.include?(metal) && spans.any? { |s0, s1| s0 <= y0 + 0.1 + 1e-6 && y1 - 0.1 <= s1 + 1e-6 }
+      end
+      raise "the band at y #{y0} needs #{net} on #{metal} over it" unless covered
+    end
   end
 
   # ptap strips along both sides of the lower part, strapped to the iovss
