@@ -8,7 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-CELLS := bovra_termination bovra_clamp_lv
+CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 
@@ -16,7 +16,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 
-.PHONY: all layout lef arrays test unit rails signoff review clean
+.PHONY: all layout lef arrays test unit rails signoff review compare clean
 .DELETE_ON_ERROR:
 
 all: layout lef arrays
@@ -80,6 +80,10 @@ review:
 	  (cd build/review && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.out 2>&1) || exit 1; \
 	  echo "$$name:"; grep -E "^[a-z_0-9]+ *= " build/review/$$name.out; \
 	done
+
+# the kit's IOPadIOVdd and IOPadVdd under the clamps' leakage benches; not a gate
+compare:
+	$(PYTHON) -m bovra.kitleak --folder build/kitleak
 
 clean:
 	rm -rf build

@@ -187,7 +187,8 @@ def run(args, env):
     others.write_text(strip_cell(text, args.cell))
     run_deck = folder / "clamp_esd.sp"
     run_deck.write_text(deck([header.resolve(), others.resolve(), flat.resolve()], ports, args, clamp, driver))
-    result = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = result.stdout + result.stderr
     (folder / "clamp_esd.log").write_text(log)
     if result.returncode != 0:

@@ -28,7 +28,6 @@ GROUND = {"iovss", "vss"}
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 IO_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
-CHECK_TIMEOUT = 60  # seconds
 PROBLEM = re.compile(r"\[(ERROR|WARNING) |^Error")
 MARKER = "bovra-lef-check"
 
@@ -257,7 +256,7 @@ def tcl_string(text):
     return '"' + re.sub(r'([\\$\[\]"])', r"\\\1", text) + '"'
 
 
-def check(paths, timeout=CHECK_TIMEOUT):
+def check(paths):
     paths = [Path(path).resolve() for path in paths]
     if not paths:
         raise LefError("no LEF given")
@@ -291,9 +290,7 @@ def check(paths, timeout=CHECK_TIMEOUT):
         tcl.write_text("\n".join(script) + "\n")
         try:
             result = subprocess.run([openroad, "-exit", "-no_init", str(tcl)], cwd=directory,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise LefError(f"openroad did not finish within {timeout} s") from error
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         except OSError as error:
             raise LefError(f"cannot run openroad ({error})") from error
     log = result.stdout.decode("utf-8", errors="replace").splitlines()

@@ -29,12 +29,12 @@ First review
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - Not covered yet: bovra_clamp_bus (the hv and bus clamp issue) and the slice array LVS (the pad pair issue).
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (344 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_hbm reads 5.37 V at ss under ``signoff sim``, and its row stands on the pending list because signoff refuses a deck that does not use vdd. The slice array LVS is not covered yet (the pad pair issue).
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination and bovra_clamp_lv tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The two bovra_clamp_lv edge arrays passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour. Slice array LVS is not covered yet (the pad pair issue).
+     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour. Slice array LVS is not covered yet (the pad pair issue).
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious
@@ -69,7 +69,7 @@ First review
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate
      - sg13_hv_nmos gate capacitors under the rails; a wider termination with a real decoupling capacitor.
-     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). bovra_clamp_lv's detector is 2.79 pF of sg13_hv_nmos gate and about 350 kohm of rppd under the iovss and iovdd rails; clamp_lv_esd, clamp_lv_power and clamp_lv_hbm pass at four corners, and tests/test_clamp_lv.py holds the time constant to the drawn R and C. The hv and bus clamp detectors are not covered yet.
+     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). bovra_clamp_lv's detector is 2.79 pF of sg13_hv_nmos gate and about 350 kohm of rppd under the iovss and iovdd rails; clamp_lv_esd, clamp_lv_power and clamp_lv_hbm pass at four corners, and tests/test_clamp_lv.py holds the time constant to the drawn R and C. bovra_clamp_hv and bovra_clamp_bus use the same detector, with the same benches at their own voltages.
    * - DR-12
      - CLASS PAD CORNER is not valid LEF; OpenROAD stops with LEFPARS-1 and ODB-0292 and the lef check does not notice.
      - moderate

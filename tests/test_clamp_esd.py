@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import clamp_esd  # noqa: E402
 
-from tests import kit  # noqa: E402
+from bovra import spice as kit  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "clamp_esd"
 ROOT = Path(__file__).resolve().parents[1]

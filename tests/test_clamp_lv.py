@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from tests import kit
+from bovra import spice as kit
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematic" / "bovra_clamp_lv.spice"

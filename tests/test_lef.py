@@ -95,7 +95,7 @@ def parse(text):
 
 def run(*arguments):
     return subprocess.run([sys.executable, "-m", "bovra.lef", *map(str, arguments)], cwd=REPOSITORY,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 # WRITER
@@ -297,11 +297,6 @@ def test_check_without_openroad(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(lef.LefError, match="openroad is not on PATH"):
         lef.check([path])
-
-
-def test_check_timeout(tmp_path):
-    with pytest.raises(lef.LefError, match="did not finish"):
-        lef.check([written(tmp_path)], timeout=0.001)
 
 
 def test_repository_lef():

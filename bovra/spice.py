@@ -1,4 +1,4 @@
-"""Runs small ngspice decks on the kit's models at one of the specification's corners."""
+"""Small ngspice decks on the kit's models at one of the specification's corners."""
 
 import os
 import re
@@ -62,12 +62,26 @@ def prepare(folder):
 def run(deck, folder, name="run"):
     """Writes the deck into folder, runs ngspice, and returns the printed figures."""
     prepare(folder)
-    path = Path(folder) / f"{name}.sp"
+    path = (Path(folder) / f"{name}.sp").resolve()
     path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log.splitlines()):
-        raise RuntimeError(f"ngspice failed on {path}; see {name}.log")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} on {path}; see {name}.log")
+    check(log, f"{path}; see {name}.log")
     return figures(log)
+
+
+# lines that mean an analysis did not converge, though ngspice goes on
+FAILED = ("error", "warning: source stepping failed", "warning: singular matrix", "timestep too small",
+          "simulation(s) aborted")
+
+
+def check(log, where):
+    """Fails on a log that shows an error or an analysis that did not converge."""
+    for line in log.splitlines():
+        text = line.strip().lower()
+        if any(text.startswith(mark) or mark in text for mark in FAILED[1:]) or text.startswith(FAILED[0]):
+            raise RuntimeError(f"ngspice: {line.strip()} ({where})")

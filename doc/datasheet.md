@@ -33,7 +33,7 @@ During a positive pad zap, vcm follows the pad through one leg. In the second re
 
 ## bovra_clamp_lv
 
-The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp's fingers, the detector's R and C and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus are to come from it.
+The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp core's form and fingers, the detector's R and C, the order of the support block and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus come from it too.
 
 - Clamp device: sg13_lv_nmos, L 0.13 um, 120 fingers of 8.5 um (1020 um). The fingers lie along x in two bands, one under each clamped rail, with two columns to a band and one poly gate bar between them. Each source and drain row rises on its own via stack: in the lower band the sources go straight into the vss Metal3 rail and the drains through Metal3 islands into the vdd Metal4 rail, and the upper band the other way round. The islands are holes in the Metal3 rail that run along x, so the rail still carries current along the ring.
 - Detector: sixteen rppd segments, w 0.5 um and l 42 um, in a meander (about 350 kohm at tt), from vdd to det; five rows of sg13_hv_nmos gate, 4 fingers of 12 um by 2.5 um each (600 um2, 2.79 pF by hand), from det to vss. Both lie under the iovss and iovdd rails, as DR-11 asks.
@@ -70,6 +70,48 @@ The driver's peak current into the clamp gate is the figure that stands for the 
 Hand checks, in tests/test_clamp_lv.py on the schematic: the detector's time constant for a 50 mV step on vdd is 0.91 us at tt, against 0.97 us from the drawn 349 kohm of rppd bodies (260 ohm per square) and 2.79 pF of gate (600 um2 at 4.65 fF/um2). The clamp_lv_leak bench gives 13.05 uA at ffhot, against 12.86 uA from 1020 um times one 8.5 um finger's 12.61 nA/um. tests/test_clamp_esd.py compares the ammeter figures with the model's own drain currents on the schematic at tt (within 2%).
 
 The planted fault detector_resistor_open (tests/faults/detector_resistor_open.patch) leaves the first rppd segment unjoined to vdd, in the generator and in the schematic. With det floating, the clamp gate follows vdd at power-up: clamp_lv_power reads 1.08 to 1.32 V on trig, and signoff reports the fault caught by clamp_lv_power_1ms.
+
+## bovra_clamp_hv
+
+The 3.3 V rail clamp, iovdd to iovss, drawn by the clamp generator in its column form with sg13_hv devices throughout.
+
+- Clamp device: sg13_hv_nmos, L 0.45 um, 40 fingers of 52 um (2080 um). The fingers stand along y from under the lower iovss rail (y 37) to under the lower iovdd rail (y 89); each source strip takes Via2 into the iovss Metal3 rail over y 35 to 59.5, each drain strip into the iovdd Metal3 rail over y 66.5 to 91, and cuts join the rails' layers from Metal3 to TopMetal2 over the core. No rail has a hole. The gate bar runs across the top of the fingers.
+- Detector: the lv clamp's, sixteen rppd segments of w 0.5 um and l 42 um from iovdd to det (about 350 kohm), with two rows of sg13_hv_nmos gate, 10 fingers of 12 um by 2.5 um (600 um2), from det to iovss. Driver: sg13_hv_pmos, 4 fingers of 4 um at L 0.45 um; keeper: sg13_hv_nmos, 1 um by 1 um. These sit above the core, driver first, on Metal2 lines that take Via2 into iovdd and iovss where those rails lie over them.
+- Substrate ties on iovss along both sides, strapped only to the rail piece that takes the clamp's sources (y 34.5 to 60), so the cell does not join the iovss pieces on its own; the ring does that.
+
+At 30 um the core would hold 28 fingers (1456 um), and the schematic alone already reaches 5.38 V at ss with 1560 um, so 40 um, the stretch width, is the least that keeps the wiring inside the 6.0 V row.
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| clamp_hv_esd i_clamp_ma | 380.8 | 350.0 | 401.9 | 376.3 | at least 100 |
+| clamp_hv_esd i_drive_ma | 0.968 | 0.945 | 0.994 | 0.959 | reported only |
+| clamp_hv_power trigger_1ms_v | 0.099 | 0.069 | 0.110 | 0.075 | at most 0.3 |
+| clamp_hv_power trigger_10us_v | 0.174 | 0.145 | 0.184 | 0.138 | at most 0.3 |
+| clamp_hv_hbm v_peak_v | 4.33 | 4.99 | 3.76 | 4.35 | at most 6.0 (pending, see below) |
+| clamp_hv_hbm on_time_ns | 999 | 1006 | 995 | 1023 | at least 400 (pending, see below) |
+| clamp_hv_leak i_leak_na | 0.111 | 10.5 | 0.013 | 217 | 5, 200, 5, 500 |
+
+The cell is 40 um wide, 7200 um2, and meets the stretch row. The extracted wiring is 1017 fF. signoff judges every row but the two of clamp_hv_hbm, which it refuses because that deck does not use the corner's vdd: the zap runs on the unpowered 3.3 V domain and the locked rows give no reason that says so. The clamp_hv_hbm figures above are from `signoff sim signoff/bovra.toml clamp_hv_hbm` at each corner on the same rc extraction, and tests/test_clamp_hbm.py holds the deck to both rows on the schematic at ss; the two rows stay on the pending list with a 'tool:' reason. On this deck the on-time threshold is one finger's saturation threshold with vddio on the drain.
+
+## bovra_clamp_bus
+
+The ESD bus clamp, esd to iovss, beside every pad pair (DR-3). It is the hv clamp's design with the drains on the esd track.
+
+- Clamp device: sg13_hv_nmos, L 0.45 um, two blocks of 30 fingers of 37 um (2220 um) with a ptap column between them. The fingers stand from y 96 to 133 under the upper iovss rail; the sources take Via2 into its Metal3 over y 126.5 to 133.5, and the drains run up into a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track on TopMetal2. The gate bar runs along the bottom of the fingers.
+- Detector, driver and keeper as in bovra_clamp_hv, below the core in the lv order (resistor, capacitor, driver); the drain line runs up the left side into the plate.
+- Substrate ties on iovss along both sides and between the blocks, strapped only to the upper iovss piece.
+
+The ties first joined all three iovss pieces inside the cell. The rc extraction then kept a single iovss port on Metal3, on the lowest piece (y 7 to 32.5), so the zap current had to cross the cell to reach it: 6.65 V at ss. With the ties strapped to the upper piece alone, that piece keeps a port of its own and the same core reads 5.37 V. In the ring, each piece runs on through the neighbouring cells.
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| clamp_bus_esd i_clamp_ma | 373.6 | 344.1 | 393.6 | 369.3 | at least 100 |
+| clamp_bus_esd i_drive_ma | 0.987 | 0.962 | 1.014 | 0.974 | reported only |
+| clamp_bus_power trigger_10us_v | 0.179 | 0.150 | 0.190 | 0.139 | at most 0.3 |
+| clamp_bus_hbm v_peak_v | 4.68 | 5.37 | 4.13 | 4.66 | at most 6.0 (pending, see below) |
+| clamp_bus_leak i_leak_na | | | | 246 | at most 500, at ffhot |
+
+The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1, and until bovra_pad_pair exists a kit dpantenna of D1's planned size (27.5 um by 1.5 um, 58 um of junction perimeter) stands in for it, which the deck says. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
 
 ## Rules for parts not built yet
 
