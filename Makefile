@@ -6,7 +6,9 @@ endif
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
-KLAYOUT := klayout -zz
+# The kit's PCell library writes fixed-name files into the temporary
+# folder, so each KLayout run gets its own and parallel runs do not race.
+KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
 
 CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus
 ORIENTATIONS := r0 my

@@ -16,7 +16,6 @@ from pathlib import Path
 
 from bovra import spice
 
-ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff", "ffhot")
 
 # bench, the Bovra clamp it was written for, the kit pad on the same rails
@@ -52,9 +51,7 @@ def wrapper(clamp, pad):
 
 
 def deck(bench, clamp, pad, corner, netlist):
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    return (f"{lines[0]} (on the kit's {pad})\n" + spice.header(corner)
-            + f".include {netlist}\n" + wrapper(clamp, pad) + "\n".join(lines[1:]) + "\n")
+    return spice.bench(bench, corner, netlist, wrapper(clamp, pad), f" (on the kit's {pad})")
 
 
 def leakage(figures, where):

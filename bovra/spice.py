@@ -45,6 +45,13 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def bench(name, corner, netlist, extra="", title=""):
+    """A bench deck of benches/ as signoff runs it: its title, the corner's
+    header, the netlist and any extra lines, then the rest of the deck."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return f"{lines[0]}{title}\n{header(corner)}.include {netlist}\n{extra}" + "\n".join(lines[1:]) + "\n"
+
+
 def figures(log):
     found = {}
     for line in log.splitlines():

@@ -23,18 +23,12 @@ def row(name):
     return found[0]
 
 
-def bench(name, cell, corner):
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    schematic = ROOT / "schematic" / f"{cell}.spice"
-    return f"{lines[0]}\n{spice.header(corner)}.include {schematic}\n" + "\n".join(lines[1:]) + "\n"
-
-
 @pytest.mark.parametrize("name, cell, rows", [
     ("clamp_hv_hbm", "bovra_clamp_hv", ["clamp_hv_overshoot", "clamp_hv_hold"]),
     ("clamp_bus_hbm", "bovra_clamp_bus", ["clamp_bus_overshoot"]),
 ])
 def test_hbm_rows_on_the_schematic_at_ss(tmp_path, name, cell, rows):
-    found = spice.run(bench(name, cell, "ss"), tmp_path)
+    found = spice.run(spice.bench(name, "ss", ROOT / "schematic" / f"{cell}.spice"), tmp_path)
     for spec in map(row, rows):
         value = found[spec["figure"].split(".")[1]]
         if "max" in spec:

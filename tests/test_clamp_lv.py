@@ -27,12 +27,6 @@ def drawn(key):
     return float(match.group(1))
 
 
-def bench(name, corner):
-    """A bench deck as signoff runs it, on the schematic."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    return f"{lines[0]}\n{kit.header(corner)}.include {SCHEMATIC}\n" + "\n".join(lines[1:]) + "\n"
-
-
 def test_detector_time_constant_against_drawn_r_and_c(tmp_path):
     segments = drawn("segments")
     r_hand = segments * RPPD_SHEET * drawn("segment_l") / 0.5
@@ -72,5 +66,5 @@ echo "per_um_na = $&per_um_na"
 .end
 """
     per_um = kit.run(deck, tmp_path, "finger")["per_um_na"]
-    leak = kit.run(bench("clamp_lv_leak", "ffhot"), tmp_path, "leak")["i_leak_na"]
+    leak = kit.run(kit.bench("clamp_lv_leak", "ffhot", SCHEMATIC), tmp_path, "leak")["i_leak_na"]
     assert leak == pytest.approx(width * per_um, rel=0.1)
