@@ -69,7 +69,7 @@ First review
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate
      - sg13_hv_nmos gate capacitors under the rails; a wider termination with a real decoupling capacitor.
-     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). bovra_clamp_lv's detector is 2.79 pF of sg13_hv_nmos gate and about 350 kohm of rppd under the iovss and iovdd rails; clamp_lv_esd, clamp_lv_power and clamp_lv_hbm pass at four corners, and tests/test_clamp_lv.py holds the time constant to the drawn R and C. bovra_clamp_hv and bovra_clamp_bus use the same detector, with the same benches at their own voltages.
+     - bovra_termination has 5.6 pF of sg13_hv_nmos gate under the iovss and iovdd rails, held by the own row termination_decoupling (at least 3.2 pF). bovra_clamp_lv's detector is 2.79 pF of sg13_hv_nmos gate and about 350 kohm of rppd under the iovss and iovdd rails; clamp_lv_esd, clamp_lv_power and clamp_lv_hbm pass at four corners, and tests/test_clamp_hand.py holds the time constant to the drawn R and C. bovra_clamp_hv and bovra_clamp_bus use the same detector, with the same benches at their own voltages and the same hand check.
    * - DR-12
      - CLASS PAD CORNER is not valid LEF; OpenROAD stops with LEFPARS-1 and ODB-0292 and the lef check does not notice.
      - moderate

@@ -87,31 +87,38 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_NETLIST names no file" in capsys.readouterr().err
 
 
-def test_ammeter_figures_equal_the_device_currents_of_a_second_simulation(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("cell, rail, family, volts, instance", [
+    ("bovra_clamp_lv", "vdd", "lv", 3.0, "xdut 0 0 vdd 0 bovra_clamp_lv"),
+    ("bovra_clamp_hv", "iovdd", "hv", 6.0, "xdut iovdd 0 0 0 bovra_clamp_hv"),
+])
+def test_ammeter_figures_equal_the_device_currents_of_a_second_simulation(tmp_path, monkeypatch, capsys,
+                                                                          cell, rail, family, volts, instance):
     """At tt on the schematic: the script's figures against the model's own drain currents."""
     header = tmp_path / "header.spice"
     header.write_text(kit.header("tt"))
-    schematic = ROOT / "schematic" / "bovra_clamp_lv.spice"
+    schematic = ROOT / "schematic" / f"{cell}.spice"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
     kit.prepare(tmp_path)
-    assert clamp_esd.main(ARGS) == 0
+    nmos, pmos = f"sg13_{family}_nmos", f"sg13_{family}_pmos"
+    args = ["--cell", cell, "--rail", rail, "--clamp-model", nmos, "--driver-model", pmos, "--volts", str(volts)]
+    assert clamp_esd.main(args) == 0
     printed = kit.figures(capsys.readouterr().out)
 
     probe = tmp_path / "probe"
     probe.mkdir()
     deck = kit.header("tt") + f""".include {schematic}
 * the same ramp, read from the devices' own drain currents
-xdut 0 0 vdd 0 bovra_clamp_lv
-vsrc src 0 pwl(0 0 10n 3.0)
-rseries src vdd 10
+{instance}
+vsrc src 0 pwl(0 0 10n {volts})
+rseries src {rail} 10
 .control
-save all @n.xdut.xmc.nsg13_lv_nmos[ids] @n.xdut.xmp.nsg13_lv_pmos[ids]
+save all @n.xdut.xmc.n{nmos}[ids] @n.xdut.xmp.n{pmos}[ids]
 tran 20p 10n
-meas tran clamp_a find @n.xdut.xmc.nsg13_lv_nmos[ids] at=10n
-meas tran drive_a max @n.xdut.xmp.nsg13_lv_pmos[ids]
+meas tran clamp_a find @n.xdut.xmc.n{nmos}[ids] at=10n
+meas tran drive_a max @n.xdut.xmp.n{pmos}[ids]
 .endc
 .end
 """

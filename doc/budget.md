@@ -14,4 +14,4 @@ CI has 60 minutes on a clean clone, on a machine that may have only two cores. T
 | planted faults | 5 | 34 s, termination_halved and detector_resistor_open |
 | margin | 2 | |
 
-The whole bovra.toml run took 175.7 s and the timed steps 316 s, about 9% of the 60 minutes. The logic and spec checks lead: each clamp's power-up bench runs two transients over 1.1 ms on the extracted netlist, about 11 s a corner for bovra_clamp_lv under `signoff sim` (a single transient at 100 ns steps took 142 s at tt, not pinned to two cores). `make compare` (the kit supply pads' leakage, 25 s here without pinning) and `make review` are not part of CI. DRC of one cell or array still takes 15 to 30 s on two cores, so the cells and edge arrays still to come remain the items to watch.
+The whole bovra.toml run took 175.7 s and the timed steps 316 s, about 9% of the 60 minutes. The logic and spec checks lead: each clamp's power-up bench runs two transients over 1.1 ms on the extracted netlist, about 11 s a corner for bovra_clamp_lv under `signoff sim` (a single transient at 100 ns steps took 142 s at tt, not pinned to two cores). The hand checks for the hv and bus clamps came after the timed commit: five more cases, and pytest then took 19.6 s here without pinning. `make compare` (the kit supply pads' leakage, 25 s here without pinning) and `make review` are not part of CI. DRC of one cell or array still takes 15 to 30 s on two cores, so the cells and edge arrays still to come remain the items to watch.

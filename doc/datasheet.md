@@ -67,7 +67,7 @@ Bench conditions. clamp_lv_esd ramps a source from 0 to 3.0 V in 10 ns through 1
 
 The driver's peak current into the clamp gate is the figure that stands for the paper's substrate-trigger current. The paper's detector drives more than 30 mA into the SCR's trigger node (section IV.B, Fig. 8); ours drives 0.19 to 0.26 mA, since it only has to charge the clamp's gate as fast as the 10 ns ramp rises.
 
-Hand checks, in tests/test_clamp_lv.py on the schematic: the detector's time constant for a 50 mV step on vdd is 0.91 us at tt, against 0.97 us from the drawn 349 kohm of rppd bodies (260 ohm per square) and 2.79 pF of gate (600 um2 at 4.65 fF/um2). The clamp_lv_leak bench gives 13.05 uA at ffhot, against 12.86 uA from 1020 um times one 8.5 um finger's 12.61 nA/um. tests/test_clamp_esd.py compares the ammeter figures with the model's own drain currents on the schematic at tt (within 2%).
+Hand checks, in tests/test_clamp_hand.py on the schematic: the detector's time constant for a 50 mV step on vdd is 0.91 us at tt, against 0.97 us from the drawn 349 kohm of rppd bodies (260 ohm per square) and 2.79 pF of gate (600 um2 at 4.65 fF/um2). The clamp_lv_leak bench gives 13.05 uA at ffhot, against 12.86 uA from 1020 um times one 8.5 um finger's 12.61 nA/um. tests/test_clamp_esd.py compares the ammeter figures with the model's own drain currents on the schematic at tt (within 2%).
 
 The planted fault detector_resistor_open (tests/faults/detector_resistor_open.patch) leaves the first rppd segment unjoined to vdd, in the generator and in the schematic. With det floating, the clamp gate follows vdd at power-up: clamp_lv_power reads 1.08 to 1.32 V on trig, and signoff reports the fault caught by clamp_lv_power_1ms.
 
@@ -93,6 +93,8 @@ At 30 um the core would hold 28 fingers (1456 um), and the schematic alone alrea
 
 The cell is 40 um wide, 7200 um2, and meets the stretch row. The extracted wiring is 1017 fF. signoff judges every row but the two of clamp_hv_hbm, which it refuses because that deck does not use the corner's vdd: the zap runs on the unpowered 3.3 V domain and the locked rows give no reason that says so. The clamp_hv_hbm figures above are from `signoff sim signoff/bovra.toml clamp_hv_hbm` at each corner on the same rc extraction, and tests/test_clamp_hbm.py holds the deck to both rows on the schematic at ss; the two rows stay on the pending list with a 'tool:' reason. On this deck the on-time threshold is one finger's saturation threshold with vddio on the drain.
 
+Hand checks, in tests/test_clamp_hand.py on the schematic as for the lv clamp: the detector's time constant is 0.95 us at tt against the same 0.97 us by hand, and clamp_hv_leak gives 217.6 nA at ffhot against 215.6 nA from 2080 um times one 52 um finger's 0.104 nA/um. tests/test_clamp_esd.py compares the ammeter figures of clamp_hv_esd with the model's drain currents at tt (within 2%).
+
 ## bovra_clamp_bus
 
 The ESD bus clamp, esd to iovss, beside every pad pair (DR-3). It is the hv clamp's design with the drains on the esd track.
@@ -111,7 +113,7 @@ The ties first joined all three iovss pieces inside the cell. The rc extraction 
 | clamp_bus_hbm v_peak_v | 4.68 | 5.37 | 4.13 | 4.66 | at most 6.0 (pending, see below) |
 | clamp_bus_leak i_leak_na | | | | 246 | at most 500, at ffhot |
 
-The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1, and until bovra_pad_pair exists a kit dpantenna of D1's planned size (27.5 um by 1.5 um, 58 um of junction perimeter) stands in for it, which the deck says. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
+The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1, and until bovra_pad_pair exists a kit dpantenna of D1's planned size (27.5 um by 1.5 um, 58 um of junction perimeter) stands in for it, which the deck says. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
 
 ## Rules for parts not built yet
 
