@@ -26,6 +26,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bovra import spice  # noqa: E402
+
 NGSPICE_STEPS = 500
 
 
@@ -193,9 +196,10 @@ def run(args, env):
     (folder / "clamp_esd.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {folder / 'clamp_esd.log'}")
-    for line in log.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise BenchError(f"ngspice: {line.strip()}")
+    try:
+        spice.check(log, str(folder / "clamp_esd.log"))
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
     return figures(log)
 
 

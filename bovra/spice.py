@@ -81,14 +81,13 @@ def run(deck, folder, name="run"):
     return figures(log)
 
 
-# lines that mean an analysis did not converge, though ngspice goes on
-FAILED = ("error", "warning: source stepping failed", "warning: singular matrix", "timestep too small",
-          "simulation(s) aborted")
+# marks of an analysis that did not converge, though ngspice goes on
+FAILED = ("source stepping failed", "singular matrix", "timestep too small", "simulation(s) aborted")
 
 
 def check(log, where):
     """Fails on a log that shows an error or an analysis that did not converge."""
     for line in log.splitlines():
         text = line.strip().lower()
-        if any(text.startswith(mark) or mark in text for mark in FAILED[1:]) or text.startswith(FAILED[0]):
+        if text.startswith("error") or any(mark in text for mark in FAILED):
             raise RuntimeError(f"ngspice: {line.strip()} ({where})")
