@@ -10,22 +10,26 @@ PYTHON ?= python3
 # folder, so each KLayout run gets its own and parallel runs do not race.
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
 
-CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus
+CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
+# slice arrays of our own cells, in slice order
+SLICES := bovra_slice_pad
+SLICE_CELLS_bovra_slice_pad := bovra_clamp_bus bovra_pad_pair bovra_termination
+SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
-.PHONY: all layout lef arrays test unit rails signoff review compare clean
+.PHONY: all layout lef arrays test unit rails signoff review compare bondpad clean
 .DELETE_ON_ERROR:
 
 all: layout lef arrays
 
 layout: $(GDS)
 lef: $(LEF)
-arrays: $(ARRAY_GDS)
+arrays: $(ARRAY_GDS) $(SLICE_GDS)
 
 # LAYOUT
 build/gds/%.gds: layout/%.rb layout/ring.rb
@@ -49,6 +53,19 @@ build/gds/bovra_edge_$(1)_$(2).gds build/schematic/bovra_edge_$(1)_$(2).spice &:
 	  -rd netlist=build/schematic/bovra_edge_$(1)_$(2).spice -r layout/edge_array.rb
 endef
 $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),$(eval $(call edge_array,$(cell),$(orientation)))))
+
+# SLICE ARRAYS
+# the cells abutted in slice order, with the array's netlist
+comma := ,
+empty :=
+space := $(empty) $(empty)
+define slice_array
+build/gds/$(1).gds build/schematic/$(1).spice &: $(SLICE_CELLS_$(1):%=build/gds/%.gds) layout/slice_array.rb layout/ring.rb
+	@mkdir -p build/gds build/schematic
+	$$(KLAYOUT) -rd name=$(1) -rd cells=$(subst $(space),$(comma),$(SLICE_CELLS_$(1))) -rd out=build/gds/$(1).gds \
+	  -rd netlist=build/schematic/$(1).spice -r layout/slice_array.rb
+endef
+$(foreach slice,$(SLICES),$(eval $(call slice_array,$(slice))))
 
 # CHECKS
 # unit tests, rail traces and both sign-off runs all run; any failure fails the target
@@ -86,6 +103,17 @@ review:
 # the kit's IOPadIOVdd and IOPadVdd under the clamps' leakage benches; not a gate
 compare:
 	$(PYTHON) -m bovra.kitleak --folder build/kitleak
+
+# THE BOND-PAD MODEL
+# the kit's bondpad PCell extracted by klayout-pex (Python 3.12 or later),
+# compared with the committed models/bovra_bondpad.lib; not a gate
+KPEX ?= kpex
+bondpad:
+	@mkdir -p build/bondpad build/models
+	$(KLAYOUT) -rd out=build/bondpad/bovra_bondpad_70.gds -r layout/bondpad.rb
+	$(PYTHON) -m bovra.bondpad build/bondpad/bovra_bondpad_70.gds --kpex $(KPEX) --folder build/bondpad/kpex \
+	  -o build/models/bovra_bondpad.lib
+	diff models/bovra_bondpad.lib build/models/bovra_bondpad.lib
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 * clamp_bus_power: bovra_clamp_bus stays off while iovdd ramps up in 1 ms and in 10 us and charges the esd bus
 
-* In the slice the esd bus is charged from iovdd through D1. bovra_pad_pair,
-* which holds D1, is not built yet, so a kit dpantenna of D1's planned size
-* stands in (2 kV rule: 58 um of junction perimeter, 27.5 um by 1.5 um).
-* Two copies of the cell, one for each ramp, and a transient for each, with
+* In the slice the esd bus is charged from iovdd through D1, which
+* bovra_pad_pair holds; its pads and protected nodes sit at 0 V, where an
+* AC-coupled input idles before the bias cell is up.
+* Two copies of each cell, one for each ramp, and a transient for each, with
 * a step a fiftieth of its ramp. vdd is held at the corner's value and both
 * grounds at 0. The figure is the highest voltage the clamp gate trig
 * reaches, during the ramp and for a tenth of it after.
@@ -12,8 +12,8 @@
 
 xslow vslow 0 vcore 0 eslow bovra_clamp_bus
 xfast vfast 0 vcore 0 efast bovra_clamp_bus
-xd1slow vslow eslow dpantenna l=27.5u w=1.5u
-xd1fast vfast efast dpantenna l=27.5u w=1.5u
+xpslow vslow 0 vcore 0 eslow 0 0 0 0 bovra_pad_pair
+xpfast vfast 0 vcore 0 efast 0 0 0 0 bovra_pad_pair
 vcore vcore 0 {vdd}
 vslow vslow 0 pwl(0 0 {t_slow} {vddio})
 vfast vfast 0 pwl(0 0 {t_fast} {vddio})

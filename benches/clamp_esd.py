@@ -28,59 +28,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bovra import spice  # noqa: E402
+from bovra.netlist import NetlistError as BenchError, on_net, split_instance, subckt  # noqa: E402,F401
 
 NGSPICE_STEPS = 500
-
-
-class BenchError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(text, cell):
-    """Ports and body lines of one subcircuit."""
-    lines = logical_lines(text)
-    for start, line in enumerate(lines):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            for end in range(start + 1, len(lines)):
-                head = lines[end].split()[0].lower()
-                if head == ".ends":
-                    return words[2:], lines[start + 1:end]
-                if head == ".subckt":
-                    break
-            raise BenchError(f".subckt {cell} has no .ends")
-    raise BenchError(f"no .subckt {cell} in the netlist")
-
-
-def split_instance(line):
-    """Name, nodes, model and parameters of an X line."""
-    words = line.split()
-    params = [i for i, word in enumerate(words) if "=" in word]
-    first_param = params[0] if params else len(words)
-    if first_param < 3:
-        raise BenchError(f"cannot read the instance line: {line}")
-    if params and any("=" not in word for word in words[first_param:]):
-        raise BenchError(f"cannot read the instance line: {line}")
-    return words[0], words[1:first_param - 1], words[first_param - 1], words[first_param:]
-
-
-def on_net(node, net):
-    return node == net or node.startswith(net + "__")
 
 
 def insert_ammeters(body, clamp_model, driver_model, gate, rail):

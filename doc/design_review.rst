@@ -29,27 +29,27 @@ First review
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (344 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_hbm reads 5.37 V at ss under ``signoff sim``, and its row stands on the pending list because signoff refuses a deck that does not use vdd. The slice array LVS is not covered yet (the pad pair issue).
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_hbm reads 5.20 V at ss under ``signoff sim``, and its row stands on the pending list because signoff refuses a deck that does not use vdd. The slice array bovra_slice_pad (bovra_clamp_bus, bovra_pad_pair, bovra_termination) passes DRC and LVS in signoff/ring.toml.
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour. Slice array LVS is not covered yet (the pad pair issue).
+     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice_pad passes LVS in signoff/ring.toml.
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious
      - esd as two 5 um tracks, a vcm track, the bias track carries a voltage and the mirror splits it.
-     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation). The bias track and the mirror are not covered yet (bovra_cml_bias, bovra_bias_mirror).
+     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation), and DRC and LVS of the slice array bovra_slice_pad hold the esd, pad, shield and input tracks across three of our cells. The bias track and the mirror are not covered yet (bovra_cml_bias, bovra_bias_mirror).
    * - DR-6
      - The antenna-diode models hide the pad junction capacitance above 1 GHz behind kilo-ohms of series resistance.
      - serious
      - pad_cap by C-V at 10 MHz with a hand check; explicit junction capacitors in high-speed benches; ESD benches use the kit's ESD-diode model.
-     - Not covered yet: pad_cap with bovra_pad_pair.
+     - pad_cap passes at all four corners (at most 139.2 fF at ss against 150). tests/test_pad_cap_hand.py compares it at tt with the bond-pad model, the extracted wiring and each diode's junction from its extracted w and l with the kit's area and sidewall coefficients: within 2%. The explicit junction capacitors and the ESD-diode model are not covered yet (the high-speed and pad_zap benches).
    * - DR-7
      - The kit's bond-pad model is empty, so "with bond pad" added 0 fF.
      - moderate
      - Own bond-pad model from a klayout-pex extraction of the kit's bondpad PCell.
-     - Not covered yet: the bond-pad model test (the pad pair issue).
+     - models/bovra_bondpad.lib (24.57 fF, a 70 um TopMetal2 square) from ``make bondpad``; tests/test_bondpad.py holds it above the 15.84 fF parallel plate and within 10% of plate plus edge fringe (26.45 fF). pad_cap includes it.
    * - DR-8
      - CI did not fit 60 minutes on 2 cores.
      - serious
@@ -59,12 +59,12 @@ First review
      - Full-length tracks load the high-speed nodes with 20 to 80 fF of stubs.
      - moderate
      - Fixed slice order; a signal track exists only between its users; an iovss shield between the signal groups.
-     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 26.5 fF on each of padp and padn. Maximum rate is not covered yet.
+     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 26.5 fF on each of padp and padn. In bovra_pad_pair the pad and input tracks start at each pad's own stack, not at the cell's left edge. Maximum rate is not covered yet.
    * - DR-10
      - The pad ESD path crosses the rails on thin metal, about 0.8 V at 1.33 A that no clamp bench sees.
      - moderate
      - pad_path bench on an rc extraction with a resistance limit.
-     - Not covered yet: pad_path (the pad pair issue).
+     - benches/pad_path.py gives 0.90 and 0.91 ohm (limit 1.0) on an rc extraction of the slice array, where Dp is a short and the bus clamp's fingers are joined. signoff refuses the bench, since its own rc extraction stops on a flattened dantenna and a bench sees one cell's netlist, so the row stands on the pending list with a 'tool:' reason and tests/test_pad_path.py holds the figures to the row's limit.
    * - DR-11
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate

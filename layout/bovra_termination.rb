@@ -40,9 +40,7 @@ B = BovraRing
 layout = B.new_layout
 top = layout.create_cell(NAME)
 
-def rect(layout, cell, name, x0, y0, x1, y1)
-  cell.shapes(BovraRing.layer(layout, name)).insert(BovraRing.box(x0, y0, x1, y1))
-end
+def rect(*args) = BovraRing.rect(*args)
 
 def mirrored(layout, cell, name, x0, y0, x1, y1)
   rect(layout, cell, name, x0, y0, x1, y1)

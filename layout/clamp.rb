@@ -300,9 +300,9 @@ module BovraClamp
       x0 = @drain_line[0]
       %w(Metal2 Metal3 Metal4 Metal5).each { |m| rect(m, x0, PLATE[0], x1, PLATE[1]) }
       rect("TopMetal1", x0, PLATE_TM1[0], x1, PLATE_TM1[1])
-      %w(Via2 Via3 Via4).each { |cut| B.cuts(@layout, @top, cut, x0 + 0.1, PLATE[0] + 0.1, x1 - 0.1, PLATE[1] - 0.1) }
-      B.cuts(@layout, @top, "TopVia1", x0 + 0.42, PLATE_TM1[0] + 0.42, x1 - 0.42, PLATE_TM1[1] - 0.42)
-      B.cuts(@layout, @top, "TopVia2", x0 + 0.5, PLATE_TM1[0] + 0.5, x1 - 0.5, PLATE_TM1[1] - 0.5)
+      %w(Via2 Via3 Via4).each { |cut| B.cut_blocks(@layout, @top, cut, x0 + 0.1, PLATE[0] + 0.1, x1 - 0.1, PLATE[1] - 0.1) }
+      B.cut_blocks(@layout, @top, "TopVia1", x0 + 0.42, PLATE_TM1[0] + 0.42, x1 - 0.42, PLATE_TM1[1] - 0.42)
+      B.cut_blocks(@layout, @top, "TopVia2", x0 + 0.5, PLATE_TM1[0] + 0.5, x1 - 0.5, PLATE_TM1[1] - 0.5)
       @touch[:drain] << PLATE[0] + 0.5
     end
 

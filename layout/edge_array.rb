@@ -68,7 +68,4 @@ File.open($netlist, "w") do |file|
   file.puts ".ends #{name}"
 end
 
-top_only = RBA::SaveLayoutOptions.new
-top_only.format = "GDS2"
-top_only.select_cell(top.cell_index)
-layout.write($out, top_only)
+B.write_top(layout, top, $out)

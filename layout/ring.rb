@@ -96,6 +96,14 @@ module BovraRing
     RBA::Box.new((x0 / DBU).round, (y0 / DBU).round, (x1 / DBU).round, (y1 / DBU).round)
   end
 
+  def self.region(x0, y0, x1, y1)
+    RBA::Region.new(box(x0, y0, x1, y1))
+  end
+
+  def self.rect(layout, cell, name, x0, y0, x1, y1)
+    cell.shapes(layer(layout, name)).insert(box(x0, y0, x1, y1))
+  end
+
   # VIA STACKS
   # cut size, cut space, enclosure below, enclosure above
   CUT_RULES = {
@@ -121,6 +129,12 @@ module BovraRing
     "TopMetal1" => 1.64, "TopMetal2" => 2.0,
   }
 
+  GRID = 0.005
+
+  def self.grid(x)
+    (x / GRID).round * GRID
+  end
+
   # Cut array filling a box, centred; a box smaller than one cut still gets one.
   def self.cuts(layout, cell, cut, x0, y0, x1, y1)
     size, space, _, _ = CUT_RULES.fetch(cut)
@@ -133,8 +147,9 @@ module BovraRing
       y_space = wide
       ny = count.(y1 - y0, y_space)
     end
-    sx = x0 + ((x1 - x0) - (nx * (size + space) - space)) / 2.0
-    sy = y0 + ((y1 - y0) - (ny * (size + y_space) - y_space)) / 2.0
+    # centred, on the 5 nm drawing grid
+    sx = grid(x0 + ((x1 - x0) - (nx * (size + space) - space)) / 2.0)
+    sy = grid(y0 + ((y1 - y0) - (ny * (size + y_space) - y_space)) / 2.0)
     shapes = cell.shapes(layer(layout, cut))
     nx.times do |i|
       ny.times do |j|
@@ -145,11 +160,23 @@ module BovraRing
     end
   end
 
+  # Cut arrays in blocks along x, `block` um long and `gap` um apart. Magic's
+  # rc extraction takes one cut array as one contact, so a long array reads
+  # as a single point; blocks read as contacts along the wire.
+  def self.cut_blocks(layout, cell, cut, x0, y0, x1, y1, block = 5.0, gap = 1.0)
+    count = [((x1 - x0 + gap) / (block + gap)).floor, 1].max
+    length = (x1 - x0 - (count - 1) * gap) / count
+    count.times do |i|
+      bx0 = x0 + i * (length + gap)
+      cuts(layout, cell, cut, bx0, y0, bx0 + length, y1)
+    end
+  end
+
   # A stack from metal `bottom` to metal `top` over x0..x1, centred on y.
   # Landings below TopMetal1 are `height` tall, TopMetal1 and TopMetal2 2 um
-  # tall and at least 2 um long. Returns the landings by layer, so the caller can clear
-  # the rails around them.
-  def self.via_stack(layout, cell, x0, x1, y, bottom, top, height = 0.8)
+  # tall and at least 2 um long; with `blocks`, cuts in blocks of that length.
+  # Returns the landings by layer, so the caller can clear the rails around them.
+  def self.via_stack(layout, cell, x0, x1, y, bottom, top, height = 0.8, blocks: nil)
     first = METALS.index(bottom)
     last = METALS.index(top)
     landings = {}
@@ -170,7 +197,8 @@ module BovraRing
       upper = landings[METALS[index + 1]].enlarged(-(above / DBU).round, -(above / DBU).round)
       inner = lower & upper
       raise "#{cut} at #{x0}, #{y} has no room inside its landings" if inner.empty?
-      cuts(layout, cell, cut, inner.left * DBU, inner.bottom * DBU, inner.right * DBU, inner.top * DBU)
+      box = [inner.left * DBU, inner.bottom * DBU, inner.right * DBU, inner.top * DBU]
+      blocks ? cut_blocks(layout, cell, cut, *box, blocks) : cuts(layout, cell, cut, *box)
     end
     landings
   end
@@ -193,8 +221,11 @@ module BovraRing
 
   # RAILS AND TRACKS
   # Draws the ring rails and the cell's own tracks across `width`, less the
-  # holes, and labels them. A rail piece that a hole splits stops the build.
-  def self.draw(layout, cell, width, holes = {})
+  # holes, and labels them at the left edge. A track that starts in this
+  # cell is given in `starts` with its first x; it runs from there to the
+  # right edge and is labelled there. A rail piece that a hole splits stops
+  # the build.
+  def self.draw(layout, cell, width, holes = {}, starts: {})
     raise "width #{width} is not a whole number of #{PITCH} um" unless (width / PITCH).round * PITCH == width
     cell.shapes(layer(layout, "prBoundary")).insert(box(0, 0, width, DEPTH))
     RAILS.each do |net, metals, spans|
@@ -217,9 +248,10 @@ module BovraRing
     end
     tracks_of(cell.name).each do |track|
       TRACKS.fetch(track).each do |y0, y1|
-        full = RBA::Region.new(box(0, y0, width, y1))
+        full = RBA::Region.new(box(starts.fetch(track, 0), y0, width, y1))
         cell.shapes(layer(layout, "TopMetal2")).insert(full)
-        pin(layout, cell, TRACK_NET[track], "TopMetal2", full, box(0, y0, EDGE, y1).center)
+        at = starts.key?(track) ? box(width - EDGE, y0, width, y1) : box(0, y0, EDGE, y1)
+        pin(layout, cell, TRACK_NET[track], "TopMetal2", full, at.center)
       end
     end
   end
@@ -246,6 +278,14 @@ module BovraRing
   def self.place(cell, child, x, y, rotation = 0, mirror = false)
     trans = RBA::DCplxTrans.new(1.0, rotation, mirror, x, y)
     cell.insert(RBA::DCellInstArray.new(child.cell_index, trans))
+  end
+
+  # Writes the top cell alone, for arrays read from other cells' GDS.
+  def self.write_top(layout, cell, path)
+    options = RBA::SaveLayoutOptions.new
+    options.format = "GDS2"
+    options.select_cell(cell.cell_index)
+    layout.write(path, options)
   end
 
   def self.write(layout, cell, path)

@@ -1,0 +1,264 @@
+"""Metal resistance from each pad to the bus clamp's drains (pad_path, DR-10).
+
+Measured on an rc extraction of bovra_slice_pad, the slice array that holds
+bovra_clamp_bus, bovra_pad_pair and bovra_termination side by side. Each pad
+diode Dp (dpantenna, pad to esd) counts as a short; every finger of the bus
+clamp has its esd terminal joined to one sink; all other devices are left
+out. One ampere into a pad's port then gives the path's resistance:
+
+    r_path_ohm   printed once for padp and once for padn
+
+signoff's rc extraction (Magic) stops with a segmentation fault on a
+flattened dantenna, so the array is extracted as a copy without its Dn
+strips (the dantenna's diffusion, contacts and marker; the pin metal that
+feeds them stays). No Dn lies on a path from a pad through Dp to the bus.
+The copy, its schematic (the array's, less the dantenna lines) and a
+configuration naming it are written into the run folder, and
+`signoff extract` extracts it there.
+
+Run by signoff as a command bench; no corner bears on it (Magic's sheet
+resistances are nominal). Exits non-zero when a file or device is missing,
+the extraction or ngspice fails, or a figure is not printed.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bovra import spice  # noqa: E402
+from bovra.netlist import NetlistError, on_net, split_instance, subckt, value  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+ARRAY = "bovra_slice_pad"
+COPY = "bovra_pad_path"
+PADS = ("padp", "padn")
+RECOG_DIODE = (99, 31)
+REMOVED = [(1, 0), (6, 0), RECOG_DIODE]     # Activ, Cont and the diode marker
+NWELL = (31, 0)
+
+
+class BenchError(Exception):
+    pass
+
+
+# THE MEASURED COPY
+
+def copy_without_dn(source, target, name):
+    """Writes the flattened array without its dantenna strips; returns their count."""
+    layout = db.Layout()
+    layout.read(str(source))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise BenchError(f"{source}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    layout.flatten(top.cell_index(), -1, True)
+    marker = db.Region(top.shapes(layout.layer(*RECOG_DIODE))).merged()
+    nwell = db.Region(top.shapes(layout.layer(*NWELL)))
+    strips = marker.not_interacting(nwell)
+    for spec in REMOVED:
+        index = layout.layer(*spec)
+        kept = db.Region(top.shapes(index)) - strips
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+    top.name = name
+    layout.write(str(target))
+    return strips.count()
+
+
+def schematic_without_dn(text, name):
+    """The array's schematic without its dantenna lines; returns it and their count."""
+    out, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "dantenna" in words:
+            count += 1
+            continue
+        out.append(line.replace(ARRAY, name))
+    return "\n".join(out) + "\n", count
+
+
+def config(folder):
+    return (
+        "# pad_path's measured copy; written by benches/pad_path.py\n"
+        'kind = "analog"\n'
+        'kit = "ihp-sg13g2"\n'
+        "[library]\n"
+        f'cells = ["{COPY}"]\n'
+        f'layout = "{folder}/{{cell}}.gds"\n'
+        f'schematic = "{folder}/{{cell}}.spice"\n'
+        'joined = ["iovss", "iovdd", "vdd", "vss", "esd"]\n'
+        "[[cell]]\n"
+        f'name = "{COPY}"\n'
+        'parasitics = "rc"\n'
+    )
+
+
+def clamp_instance(schematic_text):
+    """The instance name of bovra_clamp_bus in the array's schematic."""
+    found = []
+    for line in schematic_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] == "bovra_clamp_bus":
+            found.append(words[0])
+    if len(found) != 1:
+        raise BenchError(f"the array holds {len(found)} bovra_clamp_bus, not one")
+    return found[0]
+
+
+# THE DC DECK
+
+def path_deck(body, pad, clamp_gate):
+    """Resistors that reach the pad through Dp and the clamp fingers, with
+    each Dp a short and the fingers' esd terminals joined into ground;
+    returns the resistor lines and the pad's node."""
+    resistors, shorts = [], []
+    diodes = fingers = 0
+    for line in body:
+        head = line[0].lower()
+        if head == "r":
+            words = line.split()
+            if len(words) < 4:
+                raise BenchError(f"cannot read the resistor line: {line}")
+            resistors.append((words[0], words[1], words[2], value(words[3])))
+        elif head == "x":
+            name, nodes, model, _ = split_instance(line)
+            if model == "dpantenna" and len(nodes) == 2 and any(on_net(nodes[0], p) for p in PADS):
+                shorts.append((nodes[0], nodes[1]))
+                diodes += 1
+            elif model == "sg13_hv_nmos" and len(nodes) == 4 and on_net(nodes[1], clamp_gate):
+                hits = [n for n in (nodes[0], nodes[2]) if on_net(n, "esd")]
+                if len(hits) != 1:
+                    raise BenchError(f"{name} has {len(hits)} terminals on esd, not one")
+                shorts.append((hits[0], "0"))
+                fingers += 1
+        elif head not in "c*.":
+            raise BenchError(f"unexpected netlist line: {line}")
+    if diodes != len(PADS):
+        raise BenchError(f"found {diodes} pad-to-esd dpantenna, not {len(PADS)}")
+    if not fingers:
+        raise BenchError(f"no sg13_hv_nmos with its gate on {clamp_gate}")
+
+    # a short joins its two nodes into one, the sink being ground
+    joined = {}
+
+    def find(table, node):
+        table.setdefault(node, node)
+        while table[node] != node:
+            table[node] = table[table[node]]
+            node = table[node]
+        return node
+
+    def join(table, a, b):
+        a, b = find(table, a), find(table, b)
+        if a != b:
+            if a == "0":
+                a, b = b, a
+            table[a] = b
+
+    for a, b in shorts:
+        join(joined, a, b)
+    named = []
+    for n, a, b, r in resistors:
+        a, b = find(joined, a), find(joined, b)
+        if a != b:
+            named.append((n, a, b, r))
+
+    # keep what the pad reaches; nothing else may float
+    reach = {}
+    for _, a, b, _ in named:
+        join(reach, a, b)
+    node = find(joined, pad)
+    if node not in reach:
+        raise BenchError(f"no resistor reaches the port {pad}")
+    if "0" not in reach or find(reach, node) != find(reach, "0"):
+        raise BenchError(f"{pad} does not reach the clamp through the resistors and Dp")
+    group = find(reach, node)
+    kept = [f"{n} {a} {b} {r:.9g}" for n, a, b, r in named if find(reach, a) == group]
+    return kept, node
+
+
+def deck(lines, node, pad):
+    return "\n".join(
+        [f"* pad_path: 1 A from {pad} into the bus clamp's esd terminals"]
+        + lines
+        + [f"ipath 0 {node} 1", ".control", "op", f"let r_path = v({node})", 'echo "r_path_ohm = $&r_path"',
+           ".endc", ".end"]
+    ) + "\n"
+
+
+def run_deck(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {folder / name}.log")
+    try:
+        spice.check(log, str(folder / f"{name}.log"))
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
+    found = spice.figures(log)
+    if "r_path_ohm" not in found:
+        raise BenchError(f"ngspice gave no r_path_ohm; see {folder / name}.log")
+    return found["r_path_ohm"]
+
+
+# THE BENCH
+
+def measure(folder, gds, schematic, extract=True):
+    for path in (gds, schematic):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file (make arrays builds it)")
+    text = schematic.read_text()
+    gate = clamp_instance(text) + "_trig"
+    removed = copy_without_dn(gds, folder / f"{COPY}.gds", COPY)
+    copy_text, count = schematic_without_dn(text, COPY)
+    if removed != count or not count:
+        raise BenchError(f"the layout has {removed} dantenna strips and the schematic {count}")
+    (folder / f"{COPY}.spice").write_text(copy_text)
+    (folder / "pad_path.toml").write_text(config(folder))
+    netlist = folder / "extracted" / f"{COPY}.spice"
+    if extract:
+        result = subprocess.run(["signoff", "extract", str(folder / "pad_path.toml"), COPY,
+                                 "--out", str(folder / "extract"), "--to", str(folder / "extracted")],
+                                cwd=ROOT, capture_output=True, text=True)
+        (folder / "extract.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"signoff extract exited with {result.returncode}; see {folder / 'extract.log'}")
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no extracted netlist")
+    _, body = subckt(netlist.read_text(), COPY)
+    figures = {}
+    for pad in PADS:
+        lines, node = path_deck(body, pad, gate)
+        figures[pad] = run_deck(deck(lines, node, pad), folder, f"pad_path_{pad}")
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / f"{ARRAY}.gds"))
+    parser.add_argument("--schematic", default=str(ROOT / "build" / "schematic" / f"{ARRAY}.spice"))
+    args = parser.parse_args(arguments)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        if not str(folder) or not folder.is_dir():
+            raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
+        figures = measure(folder.resolve(), Path(args.gds), Path(args.schematic))
+    except (BenchError, NetlistError) as error:
+        print(f"pad_path: {error}", file=sys.stderr)
+        return 1
+    for pad in PADS:
+        print(f"r_path_ohm = {figures[pad]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

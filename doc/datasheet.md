@@ -100,6 +100,7 @@ Hand checks, in tests/test_clamp_hand.py on the schematic as for the lv clamp: t
 The ESD bus clamp, esd to iovss, beside every pad pair (DR-3). It is the hv clamp's design with the drains on the esd track.
 
 - Clamp device: sg13_hv_nmos, L 0.45 um, two blocks of 30 fingers of 37 um (2220 um) with a ptap column between them. The fingers stand from y 96 to 133 under the upper iovss rail; the sources take Via2 into its Metal3 over y 126.5 to 133.5, and the drains run up into a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track on TopMetal2. The gate bar runs along the bottom of the fingers.
+- The plate's cuts stand in blocks of 5 um, 1 um apart. Magic's rc extraction takes one cut array as one contact, so a plate-long array joined the plate to the track at a single point; in blocks the extracted clamp conducts 348 mA at ss in place of 344 mA and clamp_bus_hbm peaks at 5.20 V in place of 5.37 V.
 - Detector, driver and keeper as in bovra_clamp_hv, below the core in the lv order (resistor, capacitor, driver); the drain line runs up the left side into the plate.
 - Substrate ties on iovss along both sides and between the blocks, strapped only to the upper iovss piece.
 
@@ -107,13 +108,52 @@ The ties first joined all three iovss pieces inside the cell. The rc extraction 
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| clamp_bus_esd i_clamp_ma | 373.6 | 344.1 | 393.6 | 369.3 | at least 100 |
-| clamp_bus_esd i_drive_ma | 0.987 | 0.962 | 1.014 | 0.974 | reported only |
-| clamp_bus_power trigger_10us_v | 0.179 | 0.150 | 0.190 | 0.139 | at most 0.3 |
-| clamp_bus_hbm v_peak_v | 4.68 | 5.37 | 4.13 | 4.66 | at most 6.0 (pending, see below) |
+| clamp_bus_esd i_clamp_ma | 378.1 | 348.0 | 398.5 | 373.6 | at least 100 |
+| clamp_bus_esd i_drive_ma | 0.993 | 0.967 | 1.020 | 0.980 | reported only |
+| clamp_bus_power trigger_10us_v | 0.180 | 0.150 | 0.190 | 0.139 | at most 0.3 |
+| clamp_bus_hbm v_peak_v | 4.49 | 5.20 | 3.93 | 4.48 | at most 6.0 (pending, see below) |
 | clamp_bus_leak i_leak_na | | | | 246 | at most 500, at ffhot |
 
-The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1, and until bovra_pad_pair exists a kit dpantenna of D1's planned size (27.5 um by 1.5 um, 58 um of junction perimeter) stands in for it, which the deck says. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
+The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1 of an extracted bovra_pad_pair, whose pads sit at 0 V; the power-up figures in the table are from `signoff sim` with that deck (before, a kit dpantenna of D1's planned size stood in, and the figures differed by under 2 mV). The clamp_bus_esd and clamp_bus_hbm figures are from `signoff sim` after the cut blocks. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
+
+## bovra_pad_pair
+
+Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltage I/O (section II.A): for each pad Dp (dpantenna, pad to esd) and Dn (dantenna, iovss to pad), and R_ESD (rppd) from the pad's node to its protected node; one D1 (dpantenna, iovdd to esd) holds the bus one diode below iovdd after power-up. The cell sits between bovra_clamp_bus and bovra_termination.
+
+- Pads at x = 40 and 120 um, on the kit's 80 um pitch. Each pin is Metal2 to TopMetal2 on the y = 0 edge (y 0 to 3), 40 um wide inside the 70 um bond pad that assembly adds; the kit's own pins are 70 um wide, and every um of the pin's stack adds to the pad's capacitance. The second pad is drawn as the first, 80 um to its right.
+- Dp and Dn: strips of 28.6 um by 0.64 um side by side over the pin, Dp on the side nearer the bus clamp. Each has 58.48 um of junction perimeter, the kit's 2 kV diode's 58.08 um (diodevdd_2kv in the kit's ESD model file), on 18.3 um2 of area where that diode has 35 um2. Perimeter is the plan's sizing rule; area is pad capacitance: with strips of the kit diode's 1.26 um width the first layout read 180 fF a pad at tt. Each strip lies in a U-shaped tie, ptap for Dn and ntap in an NWell for Dp, that opens towards the pin, so the pad reaches the strip on Metal1 from below. Dn's tie is stacked into the lower iovss rail, Dp's into the esd strips.
+- esd: Metal1 and Metal2 strips, each under the 30 um at which the kit asks for slits (Slt.c), rise from a band over the diodes to a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track. Bands of Via1 join the strips every 10 um, and the cuts stand in blocks of 5 um, as in bovra_clamp_bus.
+- D1: the same strip standing upright under the lower iovdd rail piece (x 29.2, y 68 to 96.6) in a closed ntap ring, whose Metal1 joins the esd strips; its anode rises through the gap between two strips into the rail.
+- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn), R_ESD (rppd, w 10 um, l 3.6 um, about 100 ohm) and the stack of its input track (inp or inn). These four tracks start at the columns and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
+- The substrate is tied to iovss only, by Dn's ties.
+
+| port | layer | function |
+|---|---|---|
+| padp, padn | Metal2 to TopMetal2 pins on the y = 0 edge, and TopMetal2 tracks from the columns to the right edge | pad nodes, to bovra_termination |
+| inp, inn | TopMetal2 tracks from the columns to the right edge | protected nodes, to bovra_secondary_clamp and the buffer |
+| esd | TopMetal2, two tracks | ESD bus |
+| iovss (and the shield track) | rails, TopMetal2 | ground, substrate, Dn |
+| iovdd | rails | D1 |
+| vdd, vss | rails | passing through |
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| pad_cap c_pad_ff, padp / padn | 136.1 / 126.4 | 139.2 / 129.5 | 134.2 / 124.5 | 138.9 / 129.1 | at most 150 |
+| pad_leak i_leak_na, both pads | 0.277 | 1.45 | 0.055 | 2.07 | at most 50 |
+| pad_esd_size perimeter_um | 58.48 | 58.48 | 58.48 | 58.48 | at least 58 |
+| pad_path r_path_ohm, padp / padn | 0.90 / 0.91, one extraction | | | | at most 1.0 (pending, see below) |
+
+The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 80.0 fF on padp and 70.2 fF on padn (padp's track is 80 um longer), 18.9 fF and 6.6 fF on inp and inn, and 2719 fF on the whole cell, most of it on esd.
+
+Bench conditions. pad_cap puts a 1 V AC source on each pad in turn at the operating common mode, vddio - 0.65 V as in the termination bench, holds the other pad and both protected nodes there and esd at vddio - 0.7 V, and takes the capacitance from the current at 10 MHz, where the antenna models' series resistance does not yet hide the junctions (DR-6); each pad carries the bond-pad model. pad_leak holds both pads and protected nodes at the common mode and leaves esd to D1 and an extracted bovra_clamp_bus, as in the slice (esd settles at 2.84 V at tt); the figure is the magnitude of each pad source's current. pad_esd_size places the cell and benches/pad_esd_size.py reads its extracted netlist: the least 2 (w + l) of any dantenna or dpantenna with a terminal on a pad.
+
+pad_path: benches/pad_path.py extracts bovra_slice_pad with resistance, counts each Dp as a short, joins the esd terminals of the bus clamp's fingers, and drives 1 A into each pad's port. signoff's own rc extraction stops with a segmentation fault on a flattened dantenna: seen on the pad pair alone and on the slice array under `signoff run`, and, with the extraction script that signoff writes run by hand, on one bare dantenna PCell, flattened, while a flattened dpantenna extracts. So the script extracts, through `signoff extract`, a copy of the array without its Dn strips, which lie on no path from a pad through Dp to the bus. signoff refuses the bench, which does not read the cell's own netlist, so the row stands on the pending list with a 'tool:' reason and tests/test_pad_path.py holds both figures to its limit; the figures above are from that test's run. In runs of the script while the layout was drawn, splitting the plates' cut arrays into blocks of 5 um, in this cell and in bovra_clamp_bus, took padp's figure from 1.32 to 0.90 ohm: with one array along a whole plate, the extraction joined the plate to the track at a single point.
+
+The bond-pad model. The kit's bond-pad model (sg13g2_bondpad.lib) is an empty placeholder: a subcircuit with parameters and no element, which adds 0 fF (DR-7). models/bovra_bondpad.lib is the project's own: the kit's bondpad PCell drawn by layout/bondpad.rb as a 70 um square of TopMetal2 with no stack, extracted by klayout-pex's 2.5D engine, 24.57 fF to the substrate, at every corner. `make bondpad` redraws and re-extracts it and compares it with the committed file; it needs klayout-pex (Python 3.12) and is not part of CI. The same square stacked from Metal3 to TopMetal2 extracts 100.1 fF, which would take each pad well past 150 fF, so assembly must use a TopMetal2 pad.
+
+Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net and each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias give 133.9 fF and 124.1 fF, against 136.1 fF and 126.4 fF from the bench (Dp and Dn together 29.3 fF). tests/test_pad_path.py checks the pad_path method on a netlist worked by hand (0.94 and 0.90 ohm); it checks the method, not Magic's extraction.
+
+The planted fault pad_diode_wrong_rail ties each Dp's cathode to iovss in layout and schematic. In a patched copy LVS still matched and `signoff sim` read 259 uA on pad_leak at tt, and signoff's faults check finds spec:pad_leakage failing.
 
 ## Rules for parts not built yet
 
