@@ -14,4 +14,4 @@ CI has 60 minutes on a clean clone, on a machine that may have only two cores. T
 | planted faults | 5 | 28 s, termination_halved, detector_resistor_open and pad_diode_wrong_rail |
 | margin | 2 | |
 
-The whole .ci/run took 360 s, 10% of the 60 minutes; the bovra.toml run took 163 s of it. pad_path, which signoff refuses (see signoff/pending), still runs its extraction of the slice array at each of the four corners inside the spec check, about 12 s each. `make compare` (the kit supply pads' leakage), `make review` and `make bondpad` are not part of CI. DRC of one cell or array takes 15 to 30 s on two cores, so the cells and arrays still to come remain the items to watch.
+The whole .ci/run took 360 s, 10% of the 60 minutes; the bovra.toml run took 163 s of it. pad_path, which signoff refuses (see signoff/pending), still runs its extraction of the slice array at each of the four corners inside the spec check (one such run took 12 s alone here, not pinned). `make compare` (the kit supply pads' leakage), `make review` and `make bondpad` are not part of CI. DRC of one cell or array takes 15 to 30 s on two cores, so the cells and arrays still to come remain the items to watch.
