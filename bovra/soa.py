@@ -1,0 +1,165 @@
+"""Safe operating area: each device's margin to its voltage limits in a bench.
+
+The plan's limits (section "Safe operating area"): 1.32 V between any two
+terminals of an sg13_lv device, 3.6 V for an sg13_hv device, and for
+npn13G2 the kit's model card (sg13g2_hbt_mod.lib): 1.6 V Vce, 1.6 V Vbe and
+5.1 V Vbc. A device's margin is each limit less the largest magnitude of
+its terminal voltage that the bench saw; the bench's soa_margin_v is the
+least of them. Resistors, diodes and capacitors carry no limit in the plan
+and are listed as not judged.
+
+Waveforms come from ngspice's wrdata with wr_singlescale and wr_vecnames
+set: a header `time v(a) v(b) ...` and one row of numbers per time point.
+A device's node that has no waveform, an unknown model, an unreadable row
+or a bench with no judged device fails the check.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from bovra.netlist import NetlistError, split_instance, subckt
+
+MOS_LV = 1.32
+MOS_HV = 3.6
+MOS_TERMINALS = ("d", "g", "s", "b")
+MOS_PAIRS = [(a, b) for i, a in enumerate(MOS_TERMINALS) for b in MOS_TERMINALS[i + 1:]]
+
+# model: terminal names in netlist order, and the limits of terminal pairs
+LIMITS = {
+    "sg13_lv_nmos": (MOS_TERMINALS, {pair: MOS_LV for pair in MOS_PAIRS}),
+    "sg13_lv_pmos": (MOS_TERMINALS, {pair: MOS_LV for pair in MOS_PAIRS}),
+    "sg13_hv_nmos": (MOS_TERMINALS, {pair: MOS_HV for pair in MOS_PAIRS}),
+    "sg13_hv_pmos": (MOS_TERMINALS, {pair: MOS_HV for pair in MOS_PAIRS}),
+    "npn13G2": (("c", "b", "e", "bn"), {("c", "e"): 1.6, ("b", "e"): 1.6, ("b", "c"): 5.1}),
+}
+NOT_JUDGED = {"rppd", "rhigh", "rsil", "dantenna", "dpantenna", "cap_cmim", "cap_rfcmim"}
+GROUND = "0"
+
+
+class SoaError(Exception):
+    pass
+
+
+def read_waves(text):
+    """Node voltages from a wrdata file: {node: [volts at each time point]}."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise SoaError("the waveform file is empty")
+    header = lines[0]
+    if not header or header[0].lower() != "time":
+        raise SoaError("the waveform file has no header (set wr_singlescale and wr_vecnames)")
+    names = []
+    for name in header[1:]:
+        low = name.lower()
+        if not (low.startswith("v(") and low.endswith(")")):
+            raise SoaError(f"the waveform {name} is not a node voltage")
+        names.append(low[2:-1])
+    waves = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(header):
+            raise SoaError(f"line {number} of the waveform file has {len(row)} columns, not {len(header)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise SoaError(f"line {number} of the waveform file is not numbers") from None
+        if any(math.isnan(v) or math.isinf(v) for v in values):
+            raise SoaError(f"line {number} of the waveform file holds a value that is not finite")
+        for name, value in zip(names, values[1:]):
+            waves[name].append(value)
+    if len(lines) < 2:
+        raise SoaError("the waveform file holds no time point")
+    return waves
+
+
+def devices(body, prefix="", ports=(), outer=()):
+    """(name, model, {terminal: node}) of each X line with a limit or with none.
+    Inside an instance, a port's node is the outer node it is joined to and
+    any other node is named with the instance's prefix, as ngspice names it."""
+    if len(ports) != len(outer):
+        raise SoaError(f"{len(outer)} outer nodes for {len(ports)} ports")
+    joined = dict(zip(ports, outer))
+
+    def node(n):
+        if n == GROUND:
+            return n
+        return joined.get(n, prefix + n)
+
+    found = []
+    for line in body:
+        if line[0] not in "xX":
+            continue
+        name, nodes, model, _ = split_instance(line)
+        if model in NOT_JUDGED:
+            found.append((prefix + name, model, None))
+            continue
+        if model not in LIMITS:
+            raise SoaError(f"{name}: no limits are known for model {model}")
+        terminals, _ = LIMITS[model]
+        if len(nodes) != len(terminals):
+            raise SoaError(f"{name}: {model} has {len(nodes)} terminals, not {len(terminals)}")
+        found.append((prefix + name, model, {t: node(n) for t, n in zip(terminals, nodes)}))
+    return found
+
+
+def margins(found, waves, limits=LIMITS):
+    """Each judged terminal pair's (device, pair, limit, peak, margin), and the
+    names of devices not judged."""
+    table, skipped = [], []
+    for name, model, terminals in found:
+        if terminals is None:
+            skipped.append(name)
+            continue
+        for (a, b), limit in limits[model][1].items():
+            wave_a, wave_b = (wave(waves, terminals[t], name) for t in (a, b))
+            if len(wave_a) != len(wave_b):
+                raise SoaError(f"{name}: the waveforms of {a} and {b} differ in length")
+            peak = max(abs(x - y) for x, y in zip(wave_a, wave_b))
+            table.append((name, f"v{a}{b}", limit, peak, limit - peak))
+    if not table:
+        raise SoaError("no device with a voltage limit in the bench")
+    return table, skipped
+
+
+def wave(waves, node, device):
+    if node == GROUND:
+        length = len(next(iter(waves.values()))) if waves else 0
+        return [0.0] * length
+    key = node.lower()
+    if key not in waves:
+        raise SoaError(f"{device}: node {node} has no waveform")
+    return waves[key]
+
+
+def worst(table):
+    """The row of least margin; the first such row where two are equal."""
+    return min(table, key=lambda row: row[4])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--instance", required=True, help="the cell's instance name in the bench")
+    parser.add_argument("--nodes", required=True, help="the instance's outer nodes, in port order")
+    parser.add_argument("--waves", required=True)
+    args = parser.parse_args(arguments)
+    try:
+        for path in (args.netlist, args.waves):
+            if not Path(path).is_file():
+                raise SoaError(f"{path}: no such file")
+        ports, body = subckt(Path(args.netlist).read_text(), args.cell)
+        found = devices(body, args.instance + ".", ports, args.nodes.split())
+        table, skipped = margins(found, read_waves(Path(args.waves).read_text()))
+    except (SoaError, NetlistError) as error:
+        print(f"soa: {error}", file=sys.stderr)
+        return 1
+    name, pair, limit, peak, margin = worst(table)
+    print(f"soa_margin_v = {margin:.6g}")
+    print(f"* worst: {name} {pair} {peak:.4g} V against {limit} V; not judged: {', '.join(skipped) or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
