@@ -10,7 +10,7 @@ PYTHON ?= python3
 # folder, so each KLayout run gets its own and parallel runs do not race.
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
 
-CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair
+CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair bovra_cml_bias bovra_cml_buffer
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 

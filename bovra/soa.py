@@ -27,12 +27,13 @@ MOS_TERMINALS = ("d", "g", "s", "b")
 MOS_PAIRS = [(a, b) for i, a in enumerate(MOS_TERMINALS) for b in MOS_TERMINALS[i + 1:]]
 
 # model: terminal names in netlist order, and the limits of terminal pairs
+# model names as lower case; netlists write them either way
 LIMITS = {
     "sg13_lv_nmos": (MOS_TERMINALS, {pair: MOS_LV for pair in MOS_PAIRS}),
     "sg13_lv_pmos": (MOS_TERMINALS, {pair: MOS_LV for pair in MOS_PAIRS}),
     "sg13_hv_nmos": (MOS_TERMINALS, {pair: MOS_HV for pair in MOS_PAIRS}),
     "sg13_hv_pmos": (MOS_TERMINALS, {pair: MOS_HV for pair in MOS_PAIRS}),
-    "npn13G2": (("c", "b", "e", "bn"), {("c", "e"): 1.6, ("b", "e"): 1.6, ("b", "c"): 5.1}),
+    "npn13g2": (("c", "b", "e", "bn"), {("c", "e"): 1.6, ("b", "e"): 1.6, ("b", "c"): 5.1}),
 }
 NOT_JUDGED = {"rppd", "rhigh", "rsil", "dantenna", "dpantenna", "cap_cmim", "cap_rfcmim"}
 GROUND = "0"
@@ -91,6 +92,7 @@ def devices(body, prefix="", ports=(), outer=()):
         if line[0] not in "xX":
             continue
         name, nodes, model, _ = split_instance(line)
+        model = model.lower()
         if model in NOT_JUDGED:
             found.append((prefix + name, model, None))
             continue

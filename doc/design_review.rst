@@ -19,7 +19,7 @@ First review
      - A plain npn13G2 tail leaves the off-side pair transistor and the tail sharing the whole 3.6 V supply, 1.79 V Vce at ff and ffhot against vce_max 1.6 V.
      - serious
      - Degeneration and loads drop at least 0.8 V outside the two HBTs; vcm tracks iovdd and Vbe; SOA margin on every bench.
-     - Not covered yet: bovra_cml_buffer and its SOA check (the CML buffer issue). R2-4 shows the 0.8 V rule alone is not enough.
+     - bovra_cml_buffer's tail drops 0.45 of (iovdd - Vbe) in its emitter resistor, and bovra_cml_bias holds vcm at iovdd less 3/17 of it, so the off-side HBT's Vce stays under 1.6 V at -40 C and the tail's at 3.6 V. cml_buffer reports each HBT's margin (bovra/soa.py) over every run at 200 mV and 1200 mV: the least is 0.055 V, the off-side pair device at ff (``signoff sim`` on the extraction). R2-4 showed the 0.8 V rule alone was not enough.
    * - DR-2
      - A pad-to-pad zap puts 3.6 to 3.8 V of reverse Vbe on the input HBTs, and the VBIC model shows no current.
      - serious
@@ -54,7 +54,7 @@ First review
      - CI did not fit 60 minutes on 2 cores.
      - serious
      - Edge arrays use the kit's 1 um filler; bisection for maximum rate; a measured per-item budget.
-     - The edge arrays use sg13g2_Filler200; the CI budget note holds the run on two cores. Bisection is not covered yet (the CML buffer issue).
+     - The edge arrays use sg13g2_Filler200; the CI budget note holds the run on two cores. cml_buffer finds its maximum rate by bisection over whole Gb/s (bovra/maxrate.py, tests/test_maxrate.py).
    * - DR-9
      - Full-length tracks load the high-speed nodes with 20 to 80 fF of stubs.
      - moderate
@@ -79,7 +79,7 @@ First review
      - Rebuilt views overwrote the committed ones, and a failed corner left stale Liberty.
      - moderate
      - Build into build/ and compare; the characteriser fails and leaves no file on any failed run.
-     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). The characteriser is not covered yet.
+     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). The characteriser is not built yet (pending row brief:cell:bovra_cml_buffer).
 
 Second review
 -------------
@@ -104,19 +104,19 @@ Each case was run as one stand-in circuit at one corner with ``make review`` (be
      - The termination sits ahead of R_ESD, so vcm follows a positive zap through 50 ohm. In the stand-in, vcm reached 7.07 V within 0.4 ns and an emitter follower on vcm saw 3.77 V of reverse Vbe. The termination's decoupling gate sees the same voltage.
      - serious
      - A series rppd and a small clamp between vcm and every HBT of bovra_cml_bias; pad_zap includes the termination and the bias cell.
-     - Not covered yet: bovra_cml_bias and pad_zap (pending rows cml_bias_height and pad_zap_junctions).
+     - bovra_cml_bias puts no HBT on vcm: vcm reaches only the divider's rppd segments, so the series rppd and clamp have nothing to guard. pad_zap is not covered yet (pending row pad_zap_junctions).
    * - R2-3
      - 3.0 V iovdd is simulated only hot and -40 C only at 3.6 V. Two stand-in emitter followers shift to 1.02 to 1.04 V at 3.0 V and -40 C, 0.29 V below the lowest simulated level (1.31 V at ss). The case's own figures at -40 C were high, as Vbe there is 0.87 to 0.89 V.
      - moderate
      - Within each process corner, the buffer, converter and demonstrator benches step iovdd, vdd and temperature on their own and report the worst figure.
-     - Not covered yet: cml_buffer, cml_to_cmos and demo_link benches.
+     - Not covered yet: cml_buffer runs at the four corners only (pending row brief:cell:bovra_cml_buffer); cml_to_cmos and demo_link are not built.
    * - R2-4
      - The rows name no input amplitude. In the stand-in pair at 3.6 V and 125 C, the tail's Vce reached 1.72 V at 1200 mV peak-to-peak against 1.6 V, and 1.49 V at 200 mV, so the 0.8 V rule bounds the sum and not each Vce.
      - serious
      - Rate, duty and SOA at both 200 mV and 1200 mV peak-to-peak differential at the pads, worst reported; each HBT's Vce budgeted on its own.
-     - Not covered yet: cml_buffer, cml_to_cmos and demo_link benches.
+     - cml_buffer runs rate and SOA at both amplitudes and reports the worse, with each device's terminal voltages judged on their own. cml_to_cmos and demo_link are not built.
    * - R2-5
      - The maximum-rate method looks only at the eye, so a converter that swallows isolated bits can still show an open eye and pass a rate above its true limit. This held by reading the plan's definition; no simulation serves until the method exists.
      - serious
      - Sample at the eye centre and compare every bit with the sent PRBS7 after a fixed latency; any wrong bit fails that rate; a dropped-pulse test case.
-     - Not covered yet: the maximum-rate method (the CML buffer issue).
+     - bovra/maxrate.py samples every bit of the second pass at the eye centre after the measured delay and fails a rate on any wrong bit; tests/test_maxrate.py holds a dropped pulse, an inverted output, an eye that never opens and eyes just past each limit.

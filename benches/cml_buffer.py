@@ -1,0 +1,271 @@
+"""cml_buffer: swing, delay, supply current, maximum rate and SOA of bovra_cml_buffer.
+
+The buffer is fed by bovra_cml_bias (vcm and the bias track), driven from
+50 ohm on each side by a differential source about vcm, and loaded by 20 fF
+on each side. Prints
+
+    swing_mv        output peak to peak differential for a 200 mV peak to
+                    peak differential square wave (500 MHz, 10 ps edges)
+    delay_ps        input to output differential crossing, the slower of
+                    the rising and the falling edge, in that run
+    i_supply_ma     the buffer's mean current from iovdd in that run
+    max_rate_gbps   the highest whole rate at which PRBS7, sent twice, passes
+                    bovra.maxrate at 200 mV and at 1200 mV peak to peak
+                    differential (edges a fifth of a unit interval), the
+                    lower of the two; the eye is sampled at the measured
+                    delay plus half a unit interval
+    soa_margin_v    the least margin of the buffer's devices (bovra.soa)
+                    over every run
+
+Run by signoff as a command bench on the buffer's extracted netlist
+($SIGNOFF_NETLIST); the bias cell's netlist comes from `signoff extract`
+of the same configuration into the run's folder, or its schematic when the
+buffer's netlist is its schematic. Exits non-zero when a run fails or does
+not converge, or a figure cannot be measured.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bovra import maxrate, soa, spice  # noqa: E402
+from bovra.netlist import NetlistError, subckt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "bovra_cml_buffer"
+BIAS = "bovra_cml_bias"
+SOURCE_OHM = 50
+LOAD_F = 20e-15
+SQUARE_PERIOD = 2e-9
+SQUARE_EDGE = 10e-12
+SMALL = 0.2          # V peak to peak differential
+LARGE = 1.2
+RATES = (1, 128)     # Gb/s, bisection range
+
+
+class BenchError(Exception):
+    pass
+
+
+def circuit(includes, source):
+    lines = [f".include {path}" for path in includes]
+    lines += [
+        f"xbias iovdd 0 vdd 0 esd vcm bias inp inn {BIAS}",
+        "vbuf iovdd bufsup 0",
+        f"xbuf bufsup 0 vdd 0 esd bias outp outn inp inn {CELL}",
+        "vio iovdd 0 {vddio}",
+        "vcore vdd 0 {vdd}",
+        "vesd esd 0 {vddio - 0.5}",
+        "ep ip vcm vd 0 0.5",
+        "en in vcm vd 0 -0.5",
+        f"rsp ip inp {SOURCE_OHM}",
+        f"rsn in inn {SOURCE_OHM}",
+        f"cp outp 0 {LOAD_F:.3g}",
+        f"cn outn 0 {LOAD_F:.3g}",
+        f"vd vd 0 pwl({source})",
+    ]
+    return lines
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def square(amplitude, periods=3):
+    half = SQUARE_PERIOD / 2
+    points = [(0.0, -amplitude / 2)]
+    for k in range(1, 2 * periods + 1):
+        t = k * half
+        before = -amplitude / 2 if k % 2 else amplitude / 2
+        points += [(t - SQUARE_EDGE / 2, before), (t + SQUARE_EDGE / 2, -before)]
+    return points
+
+
+def prbs(bits, rate_gbps, amplitude):
+    unit = 1e-9 / rate_gbps
+    edge = 0.2 * unit
+    sent = bits + bits
+    level = lambda b: amplitude / 2 if b else -amplitude / 2  # noqa: E731
+    # from the square wave's starting level, where the operating point is
+    # found as in the first run, into the first bit; only the second pass
+    # is judged
+    points = [(0.0, -SMALL / 2), (edge, level(sent[0]))]
+    for k in range(1, len(sent)):
+        if sent[k] != sent[k - 1]:
+            points += [(k * unit - edge / 2, level(sent[k - 1])), (k * unit + edge / 2, level(sent[k]))]
+    points.append(((len(sent) + 2) * unit, level(sent[-1])))
+    return points, (len(sent) + 2) * unit
+
+
+class Runner:
+    def __init__(self, folder, header, buffer_netlist, bias_netlist, soa_nodes):
+        self.folder = folder
+        self.includes = [header, buffer_netlist, bias_netlist]
+        self.soa_nodes = soa_nodes
+        self.count = 0
+        self.margins = []
+
+    def run(self, source, stop, step, extra_vectors=()):
+        self.count += 1
+        name = f"run{self.count}"
+        vectors = ["v(outp)", "v(outn)", "v(vd)"] + list(extra_vectors)
+        deck = [f"* cml_buffer {name}"] + circuit(self.includes, pwl(source)) + [
+            ".control",
+            "option noinit",
+            f"tran {step:.4e} {stop:.4e}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {name}.txt {' '.join(vectors)}",
+            f"wrdata {name}.soa.txt {' '.join(f'v({n})' for n in self.soa_nodes)}",
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode}; see {self.folder / name}.log")
+        try:
+            spice.check(log, str(self.folder / f"{name}.log"))
+        except RuntimeError as error:
+            raise BenchError(str(error)) from error
+        table = read_table((self.folder / f"{name}.txt").read_text(), len(vectors))
+        try:
+            waves = soa.read_waves((self.folder / f"{name}.soa.txt").read_text())
+        except soa.SoaError as error:
+            raise BenchError(str(error)) from error
+        self.margins.append(waves)
+        return table
+
+
+def read_table(text, columns):
+    """Columns of a wrdata file with one time column: (times, [values...])."""
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("a waveform file is empty")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != columns + 1:
+            raise BenchError(f"a waveform row has {len(words)} columns, not {columns + 1}")
+        rows.append([float(w) for w in words])
+    if len(rows) < 2:
+        raise BenchError("a waveform holds fewer than two time points")
+    return [r[0] for r in rows], [[r[i + 1] for r in rows] for i in range(columns)]
+
+
+def crossing(times, values, start, rising):
+    """First zero crossing after start in the given sense."""
+    for i in range(1, len(times)):
+        if times[i] <= start:
+            continue
+        a, b = values[i - 1], values[i]
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            return times[i - 1] + (times[i] - times[i - 1]) * (-a) / (b - a)
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing after {start:.4g} s")
+
+
+def square_figures(times, vout, vin, current):
+    """Swing (V), delay (s), mean current (A) from the square-wave run, over
+    the period that starts at its second rising edge."""
+    half = SQUARE_PERIOD / 2
+    start = 3 * half - SQUARE_EDGE
+    highs = [v for t, v in zip(times, vout) if start + 0.7 * half <= t <= start + half - SQUARE_EDGE]
+    lows = [v for t, v in zip(times, vout) if start + half + 0.7 * half <= t <= start + 2 * half - SQUARE_EDGE]
+    if not highs or not lows:
+        raise BenchError("the square-wave run holds no settled levels")
+    swing = sum(highs) / len(highs) - sum(lows) / len(lows)
+    rise_in = crossing(times, vin, start, True)
+    rise_out = crossing(times, vout, rise_in, True)
+    fall_in = crossing(times, vin, start + half / 2, False)
+    fall_out = crossing(times, vout, fall_in, False)
+    delay = max(rise_out - rise_in, fall_out - fall_in)
+    window = [(t, i) for t, i in zip(times, current) if start <= t <= start + SQUARE_PERIOD]
+    if len(window) < 2:
+        raise BenchError("the square-wave run holds no last period")
+    charge = sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(window, window[1:]))
+    return swing, delay, charge / (window[-1][0] - window[0][0])
+
+
+def soa_nodes(netlist_text, ports):
+    """Device terminals of the buffer as ngspice names them in the bench."""
+    cell_ports, body = subckt(netlist_text, CELL)
+    found = soa.devices(body, "xbuf.", cell_ports, ports)
+    nodes = sorted({n for _, _, terminals in found if terminals for n in terminals.values()} - {"0"})
+    return found, nodes
+
+
+def main(arguments=None):
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(arguments)
+    env = os.environ
+    try:
+        folder = Path(env.get("SIGNOFF_DIR", ""))
+        netlist = Path(env.get("SIGNOFF_NETLIST", ""))
+        header = Path(env.get("SIGNOFF_HEADER", ""))
+        if not str(folder) or not folder.is_dir():
+            raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
+        for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):
+            if not str(path) or not path.is_file():
+                raise BenchError(f"{name} names no file: {path}")
+        folder = folder.resolve()
+        spice.prepare(folder)
+        text = netlist.read_text()
+        bias = bias_netlist(text, folder)
+        ports = ["bufsup", "0", "vdd", "0", "esd", "bias", "outp", "outn", "inp", "inn"]
+        found, nodes = soa_nodes(text, ports)
+        runner = Runner(folder, header.resolve(), netlist.resolve(), bias, nodes)
+
+        times, (vout_p, vout_n, vin, current) = runner.run(
+            square(SMALL), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, extra_vectors=["i(vbuf)"])
+        vout = [p - n for p, n in zip(vout_p, vout_n)]
+        swing, delay, i_supply = square_figures(times, vout, vin, current)
+
+        bits = maxrate.prbs7()
+        rates = []
+        for amplitude in (SMALL, LARGE):
+            def passes(rate):
+                source, stop = prbs(bits, rate, amplitude)
+                unit = 1e-9 / rate
+                t, (p, n, _) = runner.run(source, stop, unit / 40)
+                out = [a - b for a, b in zip(p, n)]
+                return maxrate.judge(t, out, bits, rate, delay, swing)["passed"]
+            rates.append(maxrate.maximum(passes, *RATES)[0])
+
+        worst = min((soa.worst(soa.margins(found, waves)[0]) for waves in runner.margins), key=lambda row: row[4])
+        margin = worst[4]
+    except (BenchError, NetlistError, soa.SoaError, maxrate.RateError) as error:
+        print(f"cml_buffer: {error}", file=sys.stderr)
+        return 1
+    print(f"swing_mv = {swing * 1e3:.6g}")
+    print(f"delay_ps = {delay * 1e12:.6g}")
+    print(f"i_supply_ma = {i_supply * 1e3:.6g}")
+    print(f"max_rate_gbps = {min(rates)}")
+    print(f"soa_margin_v = {margin:.6g}")
+    top = " (the top of the search, so at least that)" if min(rates) == RATES[1] else ""
+    print(f"* max rate at 200 mV and 1200 mV: {rates[0]} and {rates[1]} Gb/s{top}; {runner.count} runs")
+    print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V")
+    return 0
+
+
+def bias_netlist(buffer_text, folder):
+    """The bias cell's netlist: extracted like the buffer's, or its schematic."""
+    if not re.search(r"extracted by Magic", buffer_text.splitlines()[0] if buffer_text else ""):
+        return (ROOT / "schematic" / f"{BIAS}.spice").resolve()
+    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", BIAS, "--out", str(folder / "bias_extract"),
+                             "--to", str(folder / "bias")], cwd=ROOT, capture_output=True, text=True)
+    (folder / "bias_extract.log").write_text(result.stdout + result.stderr)
+    path = folder / "bias" / f"{BIAS}.spice"
+    if result.returncode != 0 or not path.is_file():
+        raise BenchError(f"signoff extract of {BIAS} failed; see {folder / 'bias_extract.log'}")
+    return path
+
+
+if __name__ == "__main__":
+    sys.exit(main())

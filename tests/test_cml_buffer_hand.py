@@ -1,0 +1,108 @@
+"""cml_buffer's figures, which signoff takes as printed, against second
+simulations at tt on the schematics.
+
+The bench runs once (benches/cml_buffer.py, as signoff runs it, on the
+buffer's and the bias cell's schematics). Then, each in its own deck:
+swing and supply current from operating points at +-100 mV of input,
+delay from ngspice's own trig and targ measures on the same 200 mV square
+wave, and the SOA margin from a DC sweep of the input over +-600 mV; the
+maximum rate is checked by sampling the eye at the reported rate and one
+above it with a finer time step.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import cml_buffer as bench  # noqa: E402
+
+from bovra import maxrate, spice  # noqa: E402
+
+SCHEMATICS = [ROOT / "schematic" / "bovra_cml_buffer.spice", ROOT / "schematic" / "bovra_cml_bias.spice"]
+
+
+@pytest.fixture(scope="module")
+def printed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cml_buffer")
+    header = folder / "header.spice"
+    header.write_text(spice.header("tt"))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(SCHEMATICS[0]))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cml_buffer.py")], env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = spice.figures(result.stdout)
+    return folder, figures
+
+
+def deck(folder, name, source, control):
+    lines = [f"* {name}", spice.header("tt")] + bench.circuit(SCHEMATICS, source) + [".control"] + control + [
+        ".endc", ".end"]
+    spice.prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-2000:]
+    spice.check(log, name)
+    return spice.figures(log)
+
+
+def test_swing_and_current_against_operating_points(printed):
+    folder, figures = printed
+    found = deck(folder, "dc", "0 0", [
+        "alter vd dc = 0.1", "op", "let hi = v(outp) - v(outn)", "let ihi = i(vbuf)",
+        'echo "hi = $&hi"', 'echo "ihi = $&ihi"',
+        "alter vd dc = -0.1", "op", "let lo = v(outp) - v(outn)", 'echo "lo = $&lo"'])
+    assert figures["swing_mv"] == pytest.approx((found["hi"] - found["lo"]) * 1e3, rel=0.05)
+    assert figures["i_supply_ma"] == pytest.approx(found["ihi"] * 1e3, rel=0.03)
+
+
+def test_delay_against_trig_and_targ(printed):
+    folder, figures = printed
+    found = deck(folder, "delay", bench.pwl(bench.square(bench.SMALL)), [
+        f"tran {bench.SQUARE_EDGE / 10:.3e} {3 * bench.SQUARE_PERIOD:.3e}",
+        "let vout = v(outp) - v(outn)",
+        "meas tran rise trig v(vd) val=0 rise=2 targ vout val=0 rise=2",
+        "meas tran fall trig v(vd) val=0 fall=2 targ vout val=0 fall=2",
+        "let worst = max(rise, fall) * 1e12", 'echo "delay_meas = $&worst"'])
+    assert figures["delay_ps"] == pytest.approx(found["delay_meas"], rel=0.05)
+
+
+def test_soa_margin_against_a_dc_sweep(printed):
+    folder, figures = printed
+    found = deck(folder, "sweep", "0 0", [
+        "dc vd -0.6 0.6 0.01",
+        "let vce1 = v(outn) - v(xbuf.tail)", "let vce2 = v(outp) - v(xbuf.tail)",
+        "let vce3 = v(xbuf.tail) - v(xbuf.e3)",
+        "let worst = 1.6 - max(max(vecmax(vce1), vecmax(vce2)), vecmax(vce3))",
+        'echo "soa_dc = $&worst"'])
+    # the transient overshoots the DC sweep a little, never by a tenth of a volt
+    assert figures["soa_margin_v"] <= found["soa_dc"] + 0.005
+    assert figures["soa_margin_v"] == pytest.approx(found["soa_dc"], abs=0.1)
+
+
+def test_rate_passes_at_the_figure_and_fails_above_it(printed):
+    folder, figures = printed
+    rate = int(figures["max_rate_gbps"])
+    bits = maxrate.prbs7()
+    verdicts = []
+    for trial in (rate, rate + 1):
+        source, stop = bench.prbs(bits, trial, bench.SMALL)
+        unit = 1e-9 / trial
+        runner = bench.Runner(folder, None, None, None, [])
+        runner.includes = [folder / "header.spice"] + SCHEMATICS
+        times, (p, n, _) = runner.run(source, stop, unit / 80)
+        out = [a - b for a, b in zip(p, n)]
+        verdicts.append(maxrate.judge(times, out, bits, trial, figures["delay_ps"] * 1e-12,
+                                      figures["swing_mv"] * 1e-3)["passed"])
+    if rate == bench.RATES[1]:
+        assert verdicts[0]
+    else:
+        assert verdicts == [True, False]

@@ -155,6 +155,57 @@ Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF
 
 The planted fault pad_diode_wrong_rail ties each Dp's cathode to iovss in layout and schematic. In a patched copy LVS still matched and `signoff sim` read 259 uA on pad_leak at tt, and signoff's faults check finds spec:pad_leakage failing.
 
+## bovra_cml_bias
+
+The high-speed path's bias: the tail bias voltage on the bias track, and the input common mode on vcm. It sits between bovra_secondary_clamp and bovra_cml_buffer; the vcm track from bovra_termination ends in it and the bias track starts in it.
+
+- Bias track: the base of a diode-connected npn13G2 (one emitter) over a 4.41 kohm rppd emitter resistor, fed through 5.39 kohm from iovdd. The track sits at Vbe plus 0.45 of (iovdd less Vbe); each user mirrors it with its own emitter resistor, scaled to its emitter count.
+- vcm: iovdd less 3/17 of iovdd, from seventeen equal rppd segments (w 1 um, l 4.5 um) in a meander under the lower iovdd rail piece, three above vcm and fourteen below. As a ratio of like segments it holds across the resistor corners.
+- Why vcm follows iovdd and not Vbe. The plan asks for a replica that tracks iovdd and Vbe. In the buffer, the HBT of the pair that is off sees a Vce of iovdd less vcm, plus its partner's Vbe, less the input's excursion; at -40 C, where Vbe nears 0.98 V, that stays under 1.6 V only while iovdd less vcm is under about 0.67 V, and the specification holds it at least 0.5 V. A vcm that tracked Vbe would need a reference stable over supply and temperature, which the cell does not have; a fixed share of iovdd keeps 0.53 to 0.64 V over 3.0 to 3.6 V by hand, and 0.55 to 0.65 V simulated. Vbe is tracked instead in the tail: the bias track's share of (iovdd less Vbe) lets the tail's emitter drop grow with iovdd, which holds the tail HBT under 1.6 V at 3.6 V and out of saturation at 3.0 V.
+- No HBT of the cell sits on vcm, so the series rppd and clamp of the second review (R2-2) have nothing to guard: vcm reaches only the divider's segments.
+- Substrate tie on iovss, strapped into the upper iovss rail piece.
+
+| port | layer | function |
+|---|---|---|
+| vcm | TopMetal2 track | common mode, from the divider; the termination's centre tap |
+| bias | TopMetal2 track, from its stack to the right edge | tail bias, to the buffer and the converter |
+| inp, inn | TopMetal2 tracks | protected nodes, passing through |
+| esd | TopMetal2, two tracks | ESD bus, passing through |
+| iovdd, iovss | rails | supply, ground and substrate |
+| vdd, vss | rails | passing through |
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| cml_bias vcm_headroom_v | 0.591 | 0.552 | 0.639 | 0.645 | 0.5 to 0.8 |
+| cml_bias v_bias_v | 1.929 | 1.733 | 2.098 | 2.011 | reported only |
+
+cml_bias holds the bias cell with a bovra_cml_buffer on its bias track and vcm feeding the buffer's inputs through two 50 ohm legs, as the termination does. The cell is 20 um wide, 3600 um2; the extracted wiring is 175 fF. It has no logic, and its bench stands in for the logic check.
+
+## bovra_cml_buffer
+
+The HBT CML input buffer, from inp and inn to outp and outn (outp follows inp), on iovdd and iovss.
+
+- Pair: two npn13G2 of two emitters each, bases on inp and inn, collectors to 160 ohm rppd loads (w 2 um, l 0.96 um) from iovdd.
+- Tail: two npn13G2 of four emitters each on the bias track, eight emitters against the bias cell's one, over an rppd emitter resistor (w 4 um, l 8.2 um) an eighth of the bias cell's, so the tail carries eight times its reference: 2.0 mA at tt.
+- Layout: the pair under the upper iovss rail piece, the loads below it, the tail pair and its resistor under the lower iovdd piece, a substrate tie into the middle iovss piece. Metal2 lanes rise from the devices to a stack on each track; the bias, outp and outn tracks start at their stacks.
+- Verilog model verilog/bovra_cml_buffer.v: outp = inp, outn = inn. The logic check drives the pair as a complement (legal inp ^ inn) at vddio - 0.7 and vddio - 0.5 (200 mV peak to peak differential about vcm), reads each output against vddio - 0.2 and vddio - 0.1, and has bovra_cml_bias in its fixture for the bias track; it passes at all four corners.
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| cml_buffer swing_mv | 632 | 486 | 786 | 656 | at least 400 |
+| cml_buffer delay_ps | 8.72 | 9.44 | 8.18 | 8.39 | at most 20 |
+| cml_buffer i_supply_ma | 2.00 | 1.61 | 2.46 | 2.52 | at most 5 |
+| cml_buffer max_rate_gbps | 75 | 71 | 80 | 78 | at least 25 (stretch 32) |
+| cml_buffer soa_margin_v | 0.151 | 0.275 | 0.055 | 0.209 | at least 0 |
+
+The cell is 20 um wide, 3600 um2; the extracted wiring is 205 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT.
+
+Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s, by bisection, at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py, the lower of the figures at 200 mV and at 1200 mV; the eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs; at ff it is the pair device whose base is on inn, at 1.545 V of Vce. The bench runs 19 transients a corner, 80 s each here unpinned.
+
+Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against a DC sweep of the input over plus and minus 600 mV (within 0.1 V, and never above it), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
+
+Not built yet, and on the pending list under brief:cell:bovra_cml_buffer: the Liberty characteriser and the Verilog delays generated from it, and the second review's stepping of iovdd, vdd and temperature within each corner (R2-3); the figures above are at the four corners only.
+
 ## Rules for parts not built yet
 
 These come from the second review of the plan (R2-1 to R2-5 in the design review). Each stands on the pending list until its part is built.
@@ -167,14 +218,10 @@ Zaps of both signs from each pad to iovss, to iovdd, and pad to pad, with the su
 
 Where its upper diodes return (esd or iovdd) is settled with the pad-to-iovdd zap. In the R2-1 stand-in a return to iovdd cut the base-collector current only by a third, so the return alone is not the fix.
 
-### bovra_cml_bias
-
-A series rppd and a small clamp sit between vcm and every HBT of the cell, so that a pad zap that reaches vcm does not reverse-bias or overdrive them.
-
 ### cml_buffer, cml_to_cmos and demo_link benches
 
 Within each process corner the benches also step iovdd (3.0 and 3.6 V), vdd (1.08 and 1.32 V) and temperature (-40 and 125 C) on their own and report the worst figure. Rate, duty and SOA are measured at both 200 mV and 1200 mV peak-to-peak differential at the pads, and each HBT's Vce is budgeted on its own.
 
 ### Maximum-rate method
 
-The output is sampled at the eye centre and every bit is compared with the sent PRBS7 pattern after a fixed latency. Any wrong bit fails that rate, whatever the eye shows. Its tests include a dropped-pulse case.
+Built as bovra/maxrate.py and used by cml_buffer: the output is sampled at the eye centre and every bit is compared with the sent PRBS7 pattern after a fixed latency, and any wrong bit fails that rate, whatever the eye shows. Its tests include a dropped-pulse case.
