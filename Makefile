@@ -22,10 +22,10 @@ SLICES := bovra_slice_pad
 SLICE_CELLS_bovra_slice_pad := bovra_clamp_bus bovra_pad_pair bovra_termination
 SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
-.PHONY: all layout lef arrays test unit rails signoff review compare bondpad clean
+.PHONY: all layout lef arrays liberty verilog test unit rails signoff review compare bondpad clean
 .DELETE_ON_ERROR:
 
-all: layout lef arrays
+all: layout lef arrays liberty verilog
 
 layout: $(GDS)
 lef: $(LEF)
@@ -66,6 +66,23 @@ build/gds/$(1).gds build/schematic/$(1).spice &: $(SLICE_CELLS_$(1):%=build/gds/
 	  -rd netlist=build/schematic/$(1).spice -r layout/slice_array.rb
 endef
 $(foreach slice,$(SLICES),$(eval $(call slice_array,$(slice))))
+
+# LIBERTY AND VERILOG DELAYS
+# bovra_cml_buffer characterised on its extraction at the four corners, and
+# its Verilog model's delays from the typical corner
+CORNERS := tt ss ff ffhot
+LIBERTY := $(CORNERS:%=build/liberty/bovra_%.lib)
+liberty: $(LIBERTY)
+verilog: build/verilog/bovra_cml_buffer.v
+
+$(LIBERTY) &: build/gds/bovra_cml_buffer.gds build/gds/bovra_cml_bias.gds schematic/bovra_cml_buffer.spice \
+  schematic/bovra_cml_bias.spice bovra/charlib.py bovra/spice.py
+	signoff extract signoff/bovra.toml bovra_cml_buffer bovra_cml_bias --out build/liberty/extract \
+	  --to build/liberty/netlists
+	$(PYTHON) -m bovra.charlib --netlists build/liberty/netlists --out build/liberty --work build/liberty/runs --workers 2
+
+build/verilog/bovra_cml_buffer.v: build/liberty/bovra_tt.lib bovra/verilog_delays.py
+	$(PYTHON) -m bovra.verilog_delays $< -o $@ --source liberty/bovra_tt.lib
 
 # CHECKS
 # unit tests, rail traces and both sign-off runs all run; any failure fails the target

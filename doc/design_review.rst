@@ -79,7 +79,7 @@ First review
      - Rebuilt views overwrote the committed ones, and a failed corner left stale Liberty.
      - moderate
      - Build into build/ and compare; the characteriser fails and leaves no file on any failed run.
-     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). The characteriser is not built yet (pending row brief:cell:bovra_cml_buffer).
+     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). bovra/charlib.py writes build/liberty/bovra_CORNER.lib and [[rebuilt]] compares it with liberty/; it removes any earlier file first and exits non-zero leaving none when a run fails, does not converge or misses a measure (tests/test_charlib.py: a missing measure, a garbled one, an aborted run, an empty output, a missing netlist).
 
 Second review
 -------------

@@ -1,0 +1,297 @@
+"""Liberty characteriser for bovra_cml_buffer.
+
+For each corner of the specification, on the netlists that `signoff extract`
+writes, it runs ngspice once for each input slew and output load (three by
+three), one thread a run, several runs side by side, and writes
+bovra_CORNER.lib. The buffer is fed by bovra_cml_bias; its inputs are driven
+as a complementary pair of straight ramps between the logic check's levels
+(vddio - 0.7 and vddio - 0.5), and each output carries the load.
+
+Each arc is measured differentially, as the buffer is used: delay from the
+input crossing (inp = inn) to the output crossing (outp = outn), and
+transition as 20% to 80% of the output's swing on the pin itself. A run
+that fails, does not converge or leaves a measure out fails the whole
+corner; the characteriser then exits non-zero and leaves no Liberty file
+for that corner, and none is left from an earlier run.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from bovra import spice
+
+CELL = "bovra_cml_buffer"
+BIAS = "bovra_cml_bias"
+CORNERS = ("tt", "ss", "ff", "ffhot")
+SLEWS_PS = (10.0, 30.0, 60.0)       # input 10% to 90% of the step
+LOADS_FF = (5.0, 20.0, 50.0)        # on each output
+LOW = 0.7                           # input levels below vddio
+HIGH = 0.5
+AREA = 3600.0
+STEP_PS = 0.2
+MAX_STEP_PS = 0.5                   # a step cap; ngspice ended some runs at the stop time without it
+START_PS = 100.0
+MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran", "rise_tran_n", "fall_tran_n")
+# each output's tables: the differential delay in the sense the pin moves,
+# and the pin's own transitions; outn rises when the input pair falls
+TABLES = {
+    "outp": {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
+             "rise_transition": "rise_tran", "fall_transition": "fall_tran"},
+    "outn": {"cell_rise": "fall_delay", "cell_fall": "rise_delay",
+             "rise_transition": "rise_tran_n", "fall_transition": "fall_tran_n"},
+}
+
+
+class CharError(Exception):
+    pass
+
+
+def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
+    """A run at one grid point: a rising input edge at START_PS and a falling
+    one 400 ps later, with delay and transition measures for outp."""
+    ramp = slew_ps / 0.8 * 1e-12          # 0% to 100% from a 10%-90% slew
+    t0 = START_PS * 1e-12
+    t1 = t0 + 400e-12
+    end = t1 + 380e-12
+    hold = end + 1e-9                      # the sources hold past the stop
+    lo = f"{{vddio - {LOW}}}"
+    hi = f"{{vddio - {HIGH}}}"
+    lines = [
+        f"* {CELL} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
+        spice.header(corner).rstrip(),
+        f".include {buffer_netlist}",
+        f".include {bias_netlist}",
+        f"xbias iovdd 0 vdd 0 esd vcm bias inp inn {BIAS}",
+        f"xbuf iovdd 0 vdd 0 esd bias outp outn inp inn {CELL}",
+        "vio iovdd 0 {vddio}",
+        "vcore vdd 0 {vdd}",
+        "vesd esd 0 {vddio - 0.5}",
+        f"vinp inp 0 pwl(0 {lo} {t0:.4e} {lo} {t0 + ramp:.4e} {hi} {t1:.4e} {hi} {t1 + ramp:.4e} {lo} {hold:.4e} {lo})",
+        f"vinn inn 0 pwl(0 {hi} {t0:.4e} {hi} {t0 + ramp:.4e} {lo} {t1:.4e} {lo} {t1 + ramp:.4e} {hi} {hold:.4e} {hi})",
+        f"cp outp 0 {load_ff}f",
+        f"cn outn 0 {load_ff}f",
+        ".control",
+        "option noinit",
+        f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
+        "let vin = v(inp) - v(inn)",
+        "let vout = v(outp) - v(outn)",
+        "meas tran vol min v(outp)",
+        "meas tran voh max v(outp)",
+        "let v20 = vol + 0.2 * (voh - vol)",
+        "let v80 = vol + 0.8 * (voh - vol)",
+        "meas tran rise_delay trig vin val=0 rise=1 targ vout val=0 rise=1",
+        "meas tran fall_delay trig vin val=0 fall=1 targ vout val=0 fall=1",
+        "meas tran rise_tran trig v(outp) val=$&v20 rise=1 targ v(outp) val=$&v80 rise=1",
+        "meas tran fall_tran trig v(outp) val=$&v80 fall=1 targ v(outp) val=$&v20 fall=1",
+        "meas tran voln min v(outn)",
+        "meas tran vohn max v(outn)",
+        "let w20 = voln + 0.2 * (vohn - voln)",
+        "let w80 = voln + 0.8 * (vohn - voln)",
+        "meas tran rise_tran_n trig v(outn) val=$&w20 rise=1 targ v(outn) val=$&w80 rise=1",
+        "meas tran fall_tran_n trig v(outn) val=$&w80 fall=1 targ v(outn) val=$&w20 fall=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measures(log):
+    """The four measures of a run's log, in seconds; any missing is an error."""
+    try:
+        spice.check(log, "a characterisation run")
+    except RuntimeError as error:
+        raise CharError(str(error)) from error
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in MEASURES and words[1] == "=":
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise CharError(f"unreadable measure: {line.strip()}") from None
+    missing = [m for m in MEASURES if m not in found]
+    if missing:
+        raise CharError(f"the run measured no {', '.join(missing)}")
+    for name, value in found.items():
+        if not 0 < value < 1e-9:
+            raise CharError(f"{name} = {value} s is not a delay of this cell")
+    return found
+
+
+def run_point(args):
+    corner, buffer_netlist, bias_netlist, slew, load, folder = args
+    name = f"{corner}_s{slew:g}_l{load:g}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(corner, buffer_netlist, bias_netlist, slew, load))
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, env=env)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise CharError(f"ngspice exited with {result.returncode} on {path}")
+    return (slew, load), measures(log)
+
+
+def table(values):
+    """Liberty values rows: one row per slew, one column per load, in ns."""
+    rows = []
+    for slew in SLEWS_PS:
+        rows.append(", ".join(f"{values[(slew, load)] * 1e9:.6f}" for load in LOADS_FF))
+    return " \\\n            ".join(f'"{row}"' for row in rows)
+
+
+def arc(related, output, points):
+    tables = []
+    for group, key in TABLES[output].items():
+        values = {p: m[key] for p, m in points.items()}
+        tables.append(f"""        {group} (bovra_grid) {{
+          values ( {table(values)} ) ;
+        }}
+""")
+    return f"""      timing () {{
+        related_pin : "{related}" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+{"".join(tables)}      }}
+"""
+
+
+def liberty(corner, points):
+    c = spice.corner(corner)
+    vddio = c["params"]["vddio"]
+    slews = ", ".join(f"{s / 1000:.4f}" for s in SLEWS_PS)
+    loads = ", ".join(f"{load / 1000:.4f}" for load in LOADS_FF)
+    lo, hi = vddio - LOW, vddio - HIGH
+    return f"""/* bovra_{corner}: Liberty view of bovra_cml_buffer at the specification's
+   corner {corner} ({c['process']}, iovdd {vddio} V, vdd {c['vdd']} V, {c['temp']} C).
+   Generated by bovra/charlib.py (make liberty) from the cell's extracted
+   netlist; do not edit. Delays are differential: input crossing to output
+   crossing, in the sense the output pin moves; transitions are 20% to 80%
+   of the output pin's own swing. */
+library (bovra_{corner}) {{
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  capacitive_load_unit (1, pf) ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  nom_process : 1 ;
+  nom_voltage : {vddio} ;
+  nom_temperature : {c['temp']} ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  operating_conditions ({corner}) {{
+    process : 1 ;
+    voltage : {vddio} ;
+    temperature : {c['temp']} ;
+  }}
+  default_operating_conditions : {corner} ;
+  input_voltage (cml_in) {{
+    vil : {lo:.3f} ;
+    vih : {hi:.3f} ;
+    vimin : {lo:.3f} ;
+    vimax : {hi:.3f} ;
+  }}
+  lu_table_template (bovra_grid) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{slews}") ;
+    index_2 ("{loads}") ;
+  }}
+  cell (bovra_cml_buffer) {{
+    area : {AREA} ;
+    pg_pin (iovdd) {{
+      pg_type : primary_power ;
+      voltage_name : iovdd ;
+    }}
+    pg_pin (iovss) {{
+      pg_type : primary_ground ;
+      voltage_name : iovss ;
+    }}
+    pin (inp) {{
+      direction : input ;
+      input_voltage : cml_in ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }}
+    pin (inn) {{
+      direction : input ;
+      input_voltage : cml_in ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }}
+    pin (outp) {{
+      direction : output ;
+      function : "inp" ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+{arc("inp", "outp", points)}    }}
+    pin (outn) {{
+      direction : output ;
+      function : "inn" ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+{arc("inn", "outn", points)}    }}
+  }}
+}}
+"""
+
+
+def characterise(corner, buffer_netlist, bias_netlist, folder, workers):
+    folder.mkdir(parents=True, exist_ok=True)
+    folder = folder.resolve()
+    spice.prepare(folder)
+    jobs = [(corner, buffer_netlist, bias_netlist, s, load, folder) for s in SLEWS_PS for load in LOADS_FF]
+    points = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for key, found in pool.map(run_point, jobs):
+            points[key] = found
+    if len(points) != len(SLEWS_PS) * len(LOADS_FF):
+        raise CharError(f"{corner}: {len(points)} grid points measured, not {len(SLEWS_PS) * len(LOADS_FF)}")
+    return liberty(corner, points)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--netlists", required=True, help="folder of the extracted netlists")
+    parser.add_argument("--out", required=True, help="folder for bovra_CORNER.lib")
+    parser.add_argument("--work", required=True, help="folder for the runs")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    args = parser.parse_args(arguments)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in args.corners:
+        (out / f"bovra_{corner}.lib").unlink(missing_ok=True)
+    status = 0
+    for corner in args.corners:
+        try:
+            netlists = [Path(args.netlists) / f"{name}.spice" for name in (CELL, BIAS)]
+            for path in netlists:
+                if not path.is_file():
+                    raise CharError(f"{path}: no extracted netlist")
+            text = characterise(corner, *[p.resolve() for p in netlists], Path(args.work) / corner, args.workers)
+        except CharError as error:
+            print(f"charlib: {corner}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        (out / f"bovra_{corner}.lib").write_text(text)
+    if status:
+        for corner in args.corners:
+            (out / f"bovra_{corner}.lib").unlink(missing_ok=True)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

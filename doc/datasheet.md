@@ -188,7 +188,7 @@ The HBT CML input buffer, from inp and inn to outp and outn (outp follows inp), 
 - Pair: two npn13G2 of two emitters each, bases on inp and inn, collectors to 160 ohm rppd loads (w 2 um, l 0.96 um) from iovdd.
 - Tail: two npn13G2 of four emitters each on the bias track, eight emitters against the bias cell's one, over an rppd emitter resistor (w 4 um, l 8.2 um) an eighth of the bias cell's, so the tail carries eight times its reference: 2.0 mA at tt.
 - Layout: the pair under the upper iovss rail piece, the loads below it, the tail pair and its resistor under the lower iovdd piece, a substrate tie into the middle iovss piece. Metal2 lanes rise from the devices to a stack on each track; the bias, outp and outn tracks start at their stacks.
-- Verilog model verilog/bovra_cml_buffer.v: outp = inp, outn = inn. The logic check drives the pair as a complement (legal inp ^ inn) at vddio - 0.7 and vddio - 0.5 (200 mV peak to peak differential about vcm), reads each output against vddio - 0.2 and vddio - 0.1, and has bovra_cml_bias in its fixture for the bias track; it passes at all four corners.
+- Verilog model verilog/bovra_cml_buffer.v, generated with its delays: outp = inp, outn = inn. The logic check drives the pair as a complement (legal inp ^ inn) at vddio - 0.7 and vddio - 0.5 (200 mV peak to peak differential about vcm), reads each output against vddio - 0.2 and vddio - 0.1, and has bovra_cml_bias in its fixture for the bias track; it passes at all four corners.
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
@@ -204,7 +204,9 @@ Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (it
 
 Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against a DC sweep of the input over plus and minus 600 mV (within 0.1 V, and never above it), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
 
-Not built yet, and on the pending list under brief:cell:bovra_cml_buffer: the Liberty characteriser and the Verilog delays generated from it, and the second review's stepping of iovdd, vdd and temperature within each corner (R2-3); the figures above are at the four corners only.
+Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 10% to 90%) by three loads (5, 20 and 50 fF on each output), one ngspice thread a run and two runs side by side: delays from the input pair's crossing to the output pair's crossing in the sense each output pin moves, and transitions as 20% to 80% of each pin's own swing, driven by complementary straight ramps between vddio - 0.7 and vddio - 0.5 V. It writes build/liberty/bovra_CORNER.lib, compared with liberty/ by [[rebuilt]], in 42 s for the four corners here. signoff's liberty and arcs checks do not run on it: they read Liberty through the corners, which the locked limits define without a lib, so they report N/A. tests/test_charlib.py reads each file in OpenSTA with no warning and measures the typical corner's middle point again where the two output pins cross, within 2% of the table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point: 7.99 ps rising and 5.82 ps falling from inp to outp at tt, against 8.72 ps for the slower edge in cml_buffer, which drives the inputs from 50 ohm.
+
+Not built yet, and on the pending list under brief:cell:bovra_cml_buffer: the second review's stepping of iovdd, vdd and temperature within each corner (R2-3); the figures above are at the four corners only.
 
 ## Rules for parts not built yet
 
