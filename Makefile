@@ -5,6 +5,10 @@ $(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2)
 endif
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# ngspice's OpenMP runtime spins while it waits; with more runs than cores
+# (signoff's benches side by side on two) three runs took 209 s where
+# they take 9 s with a passive wait
+export OMP_WAIT_POLICY := PASSIVE
 PYTHON ?= python3
 # The kit's PCell library writes fixed-name files into the temporary
 # folder, so each KLayout run gets its own and parallel runs do not race.

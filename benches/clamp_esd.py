@@ -141,7 +141,7 @@ def run(args, env):
     run_deck = folder / "clamp_esd.sp"
     run_deck.write_text(deck([header.resolve(), others.resolve(), flat.resolve()], ports, args, clamp, driver))
     result = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     log = result.stdout + result.stderr
     (folder / "clamp_esd.log").write_text(log)
     if result.returncode != 0:

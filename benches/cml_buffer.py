@@ -12,10 +12,16 @@ on each side. Prints
     max_rate_gbps   the highest whole rate at which PRBS7, sent twice, passes
                     bovra.maxrate at 200 mV and at 1200 mV peak to peak
                     differential (edges a fifth of a unit interval), the
-                    lower of the two; the eye is sampled at the measured
-                    delay plus half a unit interval
+                    lower of the two (the 1200 mV input is searched only
+                    if it fails at the 200 mV rate); the eye is sampled
+                    at the measured delay plus half a unit interval
     soa_margin_v    the least margin of the buffer's devices (bovra.soa)
-                    over every run
+                    over every run, with the square wave at 1200 mV too
+
+Each figure is the worst of the corner itself and of the corner with iovdd
+(3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own, the
+second review's R2-3; vdd reaches no device of either cell and is not
+stepped. --nominal-only runs the corner alone.
 
 Run by signoff as a command bench on the buffer's extracted netlist
 ($SIGNOFF_NETLIST); the bias cell's netlist comes from `signoff extract`
@@ -25,6 +31,7 @@ not converge, or a figure cannot be measured.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -45,21 +52,27 @@ SQUARE_EDGE = 10e-12
 SMALL = 0.2          # V peak to peak differential
 LARGE = 1.2
 RATES = (1, 128)     # Gb/s, bisection range
+STEP_VDDIO = (3.0, 3.6)
+STEP_TEMP = (-40.0, 125.0)
 
 
 class BenchError(Exception):
     pass
 
 
-def circuit(includes, source):
+def circuit(includes, source, vddio=None):
+    """The bench around the cells; vddio as the corner's parameter unless
+    a value is given."""
+    supply = "{vddio}" if vddio is None else f"{vddio}"
+    bus = "{vddio - 0.5}" if vddio is None else f"{vddio - 0.5:.4g}"
     lines = [f".include {path}" for path in includes]
     lines += [
         f"xbias iovdd 0 vdd 0 esd vcm bias inp inn {BIAS}",
         "vbuf iovdd bufsup 0",
         f"xbuf bufsup 0 vdd 0 esd bias outp outn inp inn {CELL}",
-        "vio iovdd 0 {vddio}",
+        f"vio iovdd 0 {supply}",
         "vcore vdd 0 {vdd}",
-        "vesd esd 0 {vddio - 0.5}",
+        f"vesd esd 0 {bus}",
         "ep ip vcm vd 0 0.5",
         "en in vcm vd 0 -0.5",
         f"rsp ip inp {SOURCE_OHM}",
@@ -109,13 +122,19 @@ class Runner:
         self.count = 0
         self.margins = []
 
-    def run(self, source, stop, step, extra_vectors=()):
+    def run(self, source, stop, step, extra_vectors=(), condition=None):
+        """One transient; condition holds a vddio and a temperature that
+        replace the corner's, either or both."""
+        condition = condition or {}
         self.count += 1
         name = f"run{self.count}"
         vectors = ["v(outp)", "v(outn)", "v(vd)"] + list(extra_vectors)
-        deck = [f"* cml_buffer {name}"] + circuit(self.includes, pwl(source)) + [
+        deck = [f"* cml_buffer {name}"] + circuit(self.includes, pwl(source), condition.get("vddio")) + [
             ".control",
-            "option noinit",
+            # straight into gmin stepping: the first plain Newton step of the
+            # operating point meets a singular matrix at some corners
+            "option noinit noopiter",
+        ] + ([f"option temp={condition['temp']}"] if "temp" in condition else []) + [
             f"tran {step:.4e} {stop:.4e}",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -127,7 +146,7 @@ class Runner:
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(deck) + "\n")
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+                                env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2"))
         log = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(log)
         if result.returncode != 0:
@@ -202,8 +221,62 @@ def soa_nodes(netlist_text, ports):
     return found, nodes
 
 
+def conditions(nominal_only):
+    """The corner itself, then iovdd and temperature stepped on their own
+    (second review, R2-3); vdd reaches no device of either cell."""
+    found = [("corner", {})]
+    if nominal_only:
+        return found
+    vddio = float(os.environ.get("SIGNOFF_VDDIO", "nan"))
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if math.isnan(vddio) or math.isnan(temp):
+        raise BenchError("SIGNOFF_VDDIO and SIGNOFF_TEMP must give the corner's iovdd and temperature")
+    found += [(f"iovdd {v} V", {"vddio": v}) for v in STEP_VDDIO if abs(v - vddio) > 1e-9]
+    found += [(f"{t} C", {"temp": t}) for t in STEP_TEMP if abs(t - temp) > 1e-9]
+    return found
+
+
+def measure(runner, condition):
+    """Swing, delay, current and the rates at both amplitudes under one condition."""
+    times, (vout_p, vout_n, vin, current) = runner.run(
+        square(SMALL), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, extra_vectors=["i(vbuf)"], condition=condition)
+    vout = [p - n for p, n in zip(vout_p, vout_n)]
+    swing, delay, i_supply = square_figures(times, vout, vin, current)
+    # the large input settled, for the SOA margin
+    runner.run(square(LARGE), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, condition=condition)
+    bits = maxrate.prbs7()
+
+    def passes(rate, amplitude):
+        source, stop = prbs(bits, rate, amplitude)
+        unit = 1e-9 / rate
+        t, (p, n, _) = runner.run(source, stop, unit / 40, condition=condition)
+        out = [a - b for a, b in zip(p, n)]
+        return maxrate.judge(t, out, bits, rate, delay, swing)["passed"]
+
+    # the figure is the lower of the two amplitudes' rates: the large input
+    # is searched only below the small one's rate if it fails there
+    small = maxrate.maximum(lambda r: passes(r, SMALL), *RATES)[0]
+    if passes(small, LARGE):
+        large = None
+    else:
+        large = maxrate.maximum(lambda r: passes(r, LARGE), RATES[0], small - 1)[0]
+    rates = [small, small if large is None else large]
+    return {"swing": swing, "delay": delay, "current": i_supply, "rates": rates, "large_passed": large is None}
+
+
+def worst_of(results):
+    """The least swing, the greatest delay and current, and the least rate
+    over the conditions' results."""
+    if not results:
+        raise BenchError("no condition was measured")
+    return (min(r["swing"] for r in results), max(r["delay"] for r in results),
+            max(r["current"] for r in results), min(min(r["rates"]) for r in results))
+
+
 def main(arguments=None):
-    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(arguments)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--nominal-only", action="store_true", help="the corner alone, without the steps")
+    args = parser.parse_args(arguments)
     env = os.environ
     try:
         folder = Path(env.get("SIGNOFF_DIR", ""))
@@ -221,36 +294,24 @@ def main(arguments=None):
         ports = ["bufsup", "0", "vdd", "0", "esd", "bias", "outp", "outn", "inp", "inn"]
         found, nodes = soa_nodes(text, ports)
         runner = Runner(folder, header.resolve(), netlist.resolve(), bias, nodes)
-
-        times, (vout_p, vout_n, vin, current) = runner.run(
-            square(SMALL), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, extra_vectors=["i(vbuf)"])
-        vout = [p - n for p, n in zip(vout_p, vout_n)]
-        swing, delay, i_supply = square_figures(times, vout, vin, current)
-
-        bits = maxrate.prbs7()
-        rates = []
-        for amplitude in (SMALL, LARGE):
-            def passes(rate):
-                source, stop = prbs(bits, rate, amplitude)
-                unit = 1e-9 / rate
-                t, (p, n, _) = runner.run(source, stop, unit / 40)
-                out = [a - b for a, b in zip(p, n)]
-                return maxrate.judge(t, out, bits, rate, delay, swing)["passed"]
-            rates.append(maxrate.maximum(passes, *RATES)[0])
-
+        results = [(label, measure(runner, condition)) for label, condition in conditions(args.nominal_only)]
         worst = min((soa.worst(soa.margins(found, waves)[0]) for waves in runner.margins), key=lambda row: row[4])
-        margin = worst[4]
     except (BenchError, NetlistError, soa.SoaError, maxrate.RateError) as error:
         print(f"cml_buffer: {error}", file=sys.stderr)
         return 1
+    swing, delay, current, rate = worst_of([r for _, r in results])
     print(f"swing_mv = {swing * 1e3:.6g}")
     print(f"delay_ps = {delay * 1e12:.6g}")
-    print(f"i_supply_ma = {i_supply * 1e3:.6g}")
-    print(f"max_rate_gbps = {min(rates)}")
-    print(f"soa_margin_v = {margin:.6g}")
-    top = " (the top of the search, so at least that)" if min(rates) == RATES[1] else ""
-    print(f"* max rate at 200 mV and 1200 mV: {rates[0]} and {rates[1]} Gb/s{top}; {runner.count} runs")
-    print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V")
+    print(f"i_supply_ma = {current * 1e3:.6g}")
+    print(f"max_rate_gbps = {rate}")
+    print(f"soa_margin_v = {worst[4]:.6g}")
+    for label, r in results:
+        top = " (the top of the search)" if min(r["rates"]) == RATES[1] else ""
+        large = f"at least {r['rates'][0]}" if r["large_passed"] else f"{r['rates'][1]}"
+        print(f"* {label}: swing {r['swing'] * 1e3:.1f} mV, delay {r['delay'] * 1e12:.2f} ps, "
+              f"current {r['current'] * 1e3:.3f} mA, rate {r['rates'][0]} Gb/s at 200 mV{top} and "
+              f"{large} at 1200 mV")
+    print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V; {runner.count} runs")
     return 0
 
 

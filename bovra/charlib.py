@@ -127,7 +127,7 @@ def run_point(args):
     name = f"{corner}_s{slew:g}_l{load:g}"
     path = folder / f"{name}.sp"
     path.write_text(deck(corner, buffer_netlist, bias_netlist, slew, load))
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, env=env)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

@@ -71,7 +71,7 @@ def run(deck, folder, name="run"):
     prepare(folder)
     path = (Path(folder) / f"{name}.sp").resolve()
     path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)

@@ -19,7 +19,7 @@ First review
      - A plain npn13G2 tail leaves the off-side pair transistor and the tail sharing the whole 3.6 V supply, 1.79 V Vce at ff and ffhot against vce_max 1.6 V.
      - serious
      - Degeneration and loads drop at least 0.8 V outside the two HBTs; vcm tracks iovdd and Vbe; SOA margin on every bench.
-     - bovra_cml_buffer's tail drops 0.45 of (iovdd - Vbe) in its emitter resistor, and bovra_cml_bias holds vcm at iovdd less 3/17 of it, so the off-side HBT's Vce stays under 1.6 V at -40 C and the tail's at 3.6 V. cml_buffer reports each HBT's margin (bovra/soa.py) over every run at 200 mV and 1200 mV: the least is 0.055 V, the off-side pair device at ff (``signoff sim`` on the extraction). R2-4 showed the 0.8 V rule alone was not enough.
+     - bovra_cml_buffer's tail drops 0.45 of (iovdd - Vbe) in its emitter resistor, and bovra_cml_bias holds vcm at iovdd less 3/17 of it, so the off-side HBT's Vce stays under 1.6 V at -40 C and the tail's at 3.6 V. cml_buffer reports each HBT's margin (bovra/soa.py) over every run at 200 mV and 1200 mV: the least is 0.057 V, the pair device on inn at ff process and 125 C (``signoff sim`` on the extraction). R2-4 showed the 0.8 V rule alone was not enough.
    * - DR-2
      - A pad-to-pad zap puts 3.6 to 3.8 V of reverse Vbe on the input HBTs, and the VBIC model shows no current.
      - serious
@@ -109,7 +109,7 @@ Each case was run as one stand-in circuit at one corner with ``make review`` (be
      - 3.0 V iovdd is simulated only hot and -40 C only at 3.6 V. Two stand-in emitter followers shift to 1.02 to 1.04 V at 3.0 V and -40 C, 0.29 V below the lowest simulated level (1.31 V at ss). The case's own figures at -40 C were high, as Vbe there is 0.87 to 0.89 V.
      - moderate
      - Within each process corner, the buffer, converter and demonstrator benches step iovdd, vdd and temperature on their own and report the worst figure.
-     - Not covered yet: cml_buffer runs at the four corners only (pending row brief:cell:bovra_cml_buffer); cml_to_cmos and demo_link are not built.
+     - cml_buffer steps iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) on their own at each corner and reports the worst figure; vdd reaches no device of the buffer or its bias cell. cml_to_cmos and demo_link are not built.
    * - R2-4
      - The rows name no input amplitude. In the stand-in pair at 3.6 V and 125 C, the tail's Vce reached 1.72 V at 1200 mV peak-to-peak against 1.6 V, and 1.49 V at 200 mV, so the 0.8 V rule bounds the sum and not each Vce.
      - serious

@@ -82,7 +82,7 @@ def test_middle_delay_against_a_second_measure(tmp_path):
     spice.prepare(tmp_path)
     (tmp_path / "d.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
     second = float(re.search(r"second_delay = ([-0-9.eE+]+)", result.stdout).group(1))
     text = (ROOT / "liberty" / "bovra_tt.lib").read_text()
     outp = text[text.index("pin (outp)"):]

@@ -1,13 +1,14 @@
 """cml_buffer's figures, which signoff takes as printed, against second
 simulations at tt on the schematics.
 
-The bench runs once (benches/cml_buffer.py, as signoff runs it, on the
-buffer's and the bias cell's schematics). Then, each in its own deck:
+The bench runs once (benches/cml_buffer.py at the corner alone, without
+its steps of iovdd and temperature, on the buffer's and the bias cell's
+schematics). Then, each in its own deck:
 swing and supply current from operating points at +-100 mV of input,
 delay from ngspice's own trig and targ measures on the same 200 mV square
-wave, and the SOA margin from a DC sweep of the input over +-600 mV; the
-maximum rate is checked by sampling the eye at the reported rate and one
-above it with a finer time step.
+wave, and the SOA margin from ngspice's max measures of each HBT's Vce and
+Vbe on the 1200 mV square wave; the maximum rate is checked by sampling
+the eye at the reported rate and one above it with a finer time step.
 """
 
 import os
@@ -33,7 +34,7 @@ def printed(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text(spice.header("tt"))
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(SCHEMATICS[0]))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cml_buffer.py")], env=env,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "cml_buffer.py"), "--nominal-only"], env=env,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = spice.figures(result.stdout)
@@ -47,7 +48,7 @@ def deck(folder, name, source, control):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
+                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2"))
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-2000:]
     spice.check(log, name)
@@ -75,17 +76,20 @@ def test_delay_against_trig_and_targ(printed):
     assert figures["delay_ps"] == pytest.approx(found["delay_meas"], rel=0.05)
 
 
-def test_soa_margin_against_a_dc_sweep(printed):
+def test_soa_margin_against_measures_of_each_vce(printed):
+    # the 1200 mV square wave, where the bench meets its least margin at tt,
+    # with ngspice's own max measures of each HBT's Vce and Vbe
     folder, figures = printed
-    found = deck(folder, "sweep", "0 0", [
-        "dc vd -0.6 0.6 0.01",
+    found = deck(folder, "soa", bench.pwl(bench.square(bench.LARGE)), [
+        f"tran {bench.SQUARE_EDGE / 10:.3e} {3 * bench.SQUARE_PERIOD:.3e}",
         "let vce1 = v(outn) - v(xbuf.tail)", "let vce2 = v(outp) - v(xbuf.tail)",
         "let vce3 = v(xbuf.tail) - v(xbuf.e3)",
-        "let worst = 1.6 - max(max(vecmax(vce1), vecmax(vce2)), vecmax(vce3))",
-        'echo "soa_dc = $&worst"'])
-    # the transient overshoots the DC sweep a little, never by a tenth of a volt
-    assert figures["soa_margin_v"] <= found["soa_dc"] + 0.005
-    assert figures["soa_margin_v"] == pytest.approx(found["soa_dc"], abs=0.1)
+        "let vbe1 = abs(v(inp) - v(xbuf.tail))", "let vbe2 = abs(v(inn) - v(xbuf.tail))",
+        "meas tran m1 max vce1", "meas tran m2 max vce2", "meas tran m3 max vce3",
+        "meas tran m4 max vbe1", "meas tran m5 max vbe2",
+        "let worst = 1.6 - max(max(max(m1, m2), max(m3, m4)), m5)",
+        'echo "soa_meas = $&worst"'])
+    assert figures["soa_margin_v"] == pytest.approx(found["soa_meas"], abs=0.01)
 
 
 def test_rate_passes_at_the_figure_and_fails_above_it(printed):
@@ -106,3 +110,16 @@ def test_rate_passes_at_the_figure_and_fails_above_it(printed):
         assert verdicts[0]
     else:
         assert verdicts == [True, False]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_two_conditions_in_both_orders(order):
+    a = {"swing": 0.50, "delay": 9e-12, "current": 2.0e-3, "rates": [70, 80]}
+    b = {"swing": 0.60, "delay": 8e-12, "current": 2.5e-3, "rates": [75, 68]}
+    swing, delay, current, rate = bench.worst_of([a, b][::order])
+    assert (swing, delay, current, rate) == (0.50, 9e-12, 2.5e-3, 68)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(bench.BenchError, match="no condition"):
+        bench.worst_of([])
