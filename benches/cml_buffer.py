@@ -317,7 +317,7 @@ def main(arguments=None):
 
 def bias_netlist(buffer_text, folder):
     """The bias cell's netlist: extracted like the buffer's, or its schematic."""
-    if not re.search(r"extracted by Magic", buffer_text.splitlines()[0] if buffer_text else ""):
+    if not re.search(r"extracted by Magic", "\n".join(buffer_text.splitlines()[:5])):
         return (ROOT / "schematic" / f"{BIAS}.spice").resolve()
     result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", BIAS, "--out", str(folder / "bias_extract"),
                              "--to", str(folder / "bias")], cwd=ROOT, capture_output=True, text=True)

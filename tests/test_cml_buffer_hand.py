@@ -123,3 +123,12 @@ def test_worst_of_two_conditions_in_both_orders(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(bench.BenchError, match="no condition"):
         bench.worst_of([])
+
+
+def test_bias_netlist_follows_the_buffer_netlist(tmp_path):
+    # signoff's cells file opens with its own comment line, then Magic's
+    schematic = bench.bias_netlist("* bovra_cml_buffer: HBT CML input buffer\n.subckt x\n", tmp_path)
+    assert schematic == (ROOT / "schematic" / "bovra_cml_bias.spice").resolve()
+    extracted = bench.bias_netlist("* The cells of bench cml_buffer\n* bovra_cml_buffer, extracted by Magic\n", tmp_path)
+    assert extracted == tmp_path / "bias" / "bovra_cml_bias.spice"
+    assert extracted.is_file()

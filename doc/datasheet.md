@@ -192,13 +192,13 @@ The HBT CML input buffer, from inp and inn to outp and outn (outp follows inp), 
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| cml_buffer swing_mv | 566 | 486 | 630 | 541 | at least 400 |
-| cml_buffer delay_ps | 8.91 | 9.73 | 8.39 | 8.39 | at most 20 |
+| cml_buffer swing_mv | 566 | 486 | 630 | 540 | at least 400 |
+| cml_buffer delay_ps | 9.12 | 9.94 | 8.60 | 8.60 | at most 20 |
 | cml_buffer i_supply_ma | 2.24 | 2.03 | 2.52 | 2.52 | at most 5 |
-| cml_buffer max_rate_gbps | 73 | 68 | 78 | 78 | at least 25 (stretch 32) |
-| cml_buffer soa_margin_v | 0.102 | 0.173 | 0.057 | 0.057 | at least 0 |
+| cml_buffer max_rate_gbps | 72 | 67 | 77 | 77 | at least 25 (stretch 32) |
+| cml_buffer soa_margin_v | 0.108 | 0.173 | 0.059 | 0.059 | at least 0 |
 
-Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own (R2-3), from `signoff sim signoff/bovra.toml cml_buffer` at each corner on the extraction. At the corners alone the figures were 632, 486, 786 and 656 mV of swing, 8.72, 9.44, 8.18 and 8.39 ps, 2.00, 1.61, 2.46 and 2.52 mA, and 75, 71, 80 and 78 Gb/s. The lowest rate, 68 Gb/s, is ss process with iovdd at 3.6 V; the lowest swing, 486 mV, is ss itself; the least SOA margin is ff process at 125 C (or ffhot at -40 C), the pair device on inn at 1.543 V of Vce.
+Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own (R2-3), from `signoff sim signoff/bovra.toml cml_buffer` at each corner on the extractions of both cells. At the corners alone the figures were 632, 486, 785 and 655 mV of swing, 8.93, 9.65, 8.38 and 8.60 ps, 2.00, 1.61, 2.46 and 2.52 mA, and 74, 70, 79 and 77 Gb/s. The lowest rate, 67 Gb/s, is ss process with iovdd at 3.6 V; the lowest swing, 486 mV, is ss itself; the least SOA margin is ff process at 125 C (and ffhot at -40 C), the pair device on inn at 1.541 V of Vce.
 
 The cell is 20 um wide, 3600 um2; the extracted wiring is 205 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT.
 
