@@ -14,4 +14,4 @@ CI has 60 minutes on a clean clone, on a machine that may have only two cores. T
 | planted faults | 5 | 31 s, termination_halved, detector_resistor_open and pad_diode_wrong_rail |
 | margin | 2 | |
 
-The whole .ci/run took 1057 s, 18 minutes of the 60; the bovra.toml run took 691 s of it, and its spec check is now the item that exceeds its share (11 minutes against 15 for all benches, led by cml_buffer's steps of iovdd and temperature). Before every ngspice run was given a passive OpenMP wait (OMP_WAIT_POLICY), three runs side by side on two cores took 209 s where they take 9 s, and a first run of this commit's predecessors stalled in the spec check for over half an hour; the Makefile exports the setting, so signoff's own bench runs inherit it. `make compare` (the kit supply pads' leakage), `make review` and `make bondpad` are not part of CI.
+The whole .ci/run took 1057 s, 18 minutes of the 60; the bovra.toml run took 691 s of it, and its spec check is now the item that exceeds its share (11 minutes against 15 for all benches, led by cml_buffer's steps of iovdd and temperature). Before every ngspice run was given a passive OpenMP wait (OMP_WAIT_POLICY), three runs side by side on two cores took 209 s where they take 9 s, and two CI runs of earlier commits were stopped here after more than half an hour in the spec check; the Makefile exports the setting, so signoff's own bench runs inherit it. `make compare` (the kit supply pads' leakage), `make review` and `make bondpad` are not part of CI.
