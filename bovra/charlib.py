@@ -27,7 +27,7 @@ from bovra import spice
 CELL = "bovra_cml_buffer"
 BIAS = "bovra_cml_bias"
 CORNERS = ("tt", "ss", "ff", "ffhot")
-SLEWS_PS = (10.0, 30.0, 60.0)       # input 10% to 90% of the step
+SLEWS_PS = (10.0, 30.0, 60.0)       # input 20% to 80% of the step, as the library declares
 LOADS_FF = (5.0, 20.0, 50.0)        # on each output
 LOW = 0.7                           # input levels below vddio
 HIGH = 0.5
@@ -52,8 +52,8 @@ class CharError(Exception):
 
 def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
     """A run at one grid point: a rising input edge at START_PS and a falling
-    one 400 ps later, with delay and transition measures for outp."""
-    ramp = slew_ps / 0.8 * 1e-12          # 0% to 100% from a 10%-90% slew
+    one 400 ps later, with delay and transition measures for outp and outn."""
+    ramp = slew_ps / 0.6 * 1e-12          # 0% to 100% from a 20%-80% slew
     t0 = START_PS * 1e-12
     t1 = t0 + 400e-12
     end = t1 + 380e-12

@@ -12,7 +12,7 @@ module bovra_cml_buffer (iovdd, iovss, vdd, vss, esd, bias, outp, outn, inp, inn
   assign outn = inn;
 
   specify
-    (inp => outp) = (7.99, 5.82);
-    (inn => outn) = (5.82, 7.99);
+    (inp => outp) = (8.64, 5.80);
+    (inn => outn) = (5.80, 8.64);
   endspecify
 endmodule

@@ -206,7 +206,7 @@ Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (it
 
 Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics, with the bench at the corner alone: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against ngspice's own max measures of each HBT's Vce and Vbe on the 1200 mV square wave (within 0.01 V; a DC sweep of the input gives about 0.15 V more margin, as the square wave's 10 ps edges overshoot), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
 
-Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 10% to 90%) by three loads (5, 20 and 50 fF on each output), one ngspice thread a run and two runs side by side: delays from the input pair's crossing to the output pair's crossing in the sense each output pin moves, and transitions as 20% to 80% of each pin's own swing, driven by complementary straight ramps between vddio - 0.7 and vddio - 0.5 V. It writes build/liberty/bovra_CORNER.lib, compared with liberty/ by [[rebuilt]], in 42 s for the four corners here. signoff's liberty and arcs checks do not run on it: they read Liberty through the corners, which the locked limits define without a lib, so they report N/A. tests/test_charlib.py reads each file in OpenSTA with no warning and measures the typical corner's middle point again where the two output pins cross, within 2% of the table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point: 7.99 ps rising and 5.82 ps falling from inp to outp at tt, against 8.72 ps for the slower edge in cml_buffer, which drives the inputs from 50 ohm.
+Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 20% to 80%, the library's slew thresholds) by three loads (5, 20 and 50 fF on each output), one ngspice thread a run and two runs side by side: delays from the input pair's crossing to the output pair's crossing in the sense each output pin moves, and transitions as 20% to 80% of each pin's own swing, driven by complementary straight ramps between vddio - 0.7 and vddio - 0.5 V. It writes build/liberty/bovra_CORNER.lib, compared with liberty/ by [[rebuilt]], in 42 s for the four corners here. signoff's liberty and arcs checks do not run on it: they read Liberty through the corners, which the locked limits define without a lib, so they report N/A. tests/test_charlib.py reads each file in OpenSTA with no warning and measures the typical corner's middle point again where the two output pins cross, within 2% of the table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point: 8.64 ps rising and 5.80 ps falling from inp to outp at tt, against 8.93 ps for the slower edge in cml_buffer at tt alone, which drives the inputs from 50 ohm.
 
 ## Rules for parts not built yet
 
