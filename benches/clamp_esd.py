@@ -22,7 +22,6 @@ does not hold the devices, ngspice fails, or a figure is missing.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -138,16 +137,9 @@ def run(args, env):
     flat.write_text(f"* {args.cell} flattened with ammeters by benches/clamp_esd.py\n" + "\n".join(body) + "\n")
     others = folder / "clamp_esd_rest.spice"
     others.write_text(strip_cell(text, args.cell))
-    run_deck = folder / "clamp_esd.sp"
-    run_deck.write_text(deck([header.resolve(), others.resolve(), flat.resolve()], ports, args, clamp, driver))
-    result = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
-    log = result.stdout + result.stderr
-    (folder / "clamp_esd.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {folder / 'clamp_esd.log'}")
+    text = deck([header.resolve(), others.resolve(), flat.resolve()], ports, args, clamp, driver)
     try:
-        spice.check(log, str(folder / "clamp_esd.log"))
+        log = spice.ngspice(text, folder, "clamp_esd")
     except RuntimeError as error:
         raise BenchError(str(error)) from error
     return figures(log)

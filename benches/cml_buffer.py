@@ -143,16 +143,8 @@ class Runner:
             ".endc",
             ".end",
         ]
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(deck) + "\n")
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2"))
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}; see {self.folder / name}.log")
         try:
-            spice.check(log, str(self.folder / f"{name}.log"))
+            spice.ngspice("\n".join(deck) + "\n", self.folder, name)
         except RuntimeError as error:
             raise BenchError(str(error)) from error
         table = read_table((self.folder / f"{name}.txt").read_text(), len(vectors))

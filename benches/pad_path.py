@@ -192,19 +192,10 @@ def deck(lines, node, pad):
 
 
 def run_deck(text, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {folder / name}.log")
     try:
-        spice.check(log, str(folder / f"{name}.log"))
+        found = spice.run(text, folder, name)
     except RuntimeError as error:
         raise BenchError(str(error)) from error
-    found = spice.figures(log)
     if "r_path_ohm" not in found:
         raise BenchError(f"ngspice gave no r_path_ohm; see {folder / name}.log")
     return found["r_path_ohm"]

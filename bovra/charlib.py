@@ -17,8 +17,6 @@ for that corner, and none is left from an earlier run.
 
 import argparse
 import concurrent.futures
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -125,14 +123,10 @@ def measures(log):
 def run_point(args):
     corner, buffer_netlist, bias_netlist, slew, load, folder = args
     name = f"{corner}_s{slew:g}_l{load:g}"
-    path = folder / f"{name}.sp"
-    path.write_text(deck(corner, buffer_netlist, bias_netlist, slew, load))
-    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, env=env)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise CharError(f"ngspice exited with {result.returncode} on {path}")
+    try:
+        log = spice.ngspice(deck(corner, buffer_netlist, bias_netlist, slew, load), folder, name)
+    except RuntimeError as error:
+        raise CharError(str(error)) from error
     return (slew, load), measures(log)
 
 

@@ -66,19 +66,28 @@ def prepare(folder):
     shutil.copy(models().parent / ".spiceinit", Path(folder) / ".spiceinit")
 
 
-def run(deck, folder, name="run"):
-    """Writes the deck into folder, runs ngspice, and returns the printed figures."""
+def ngspice(deck, folder, name="run"):
+    """Writes the deck into folder as NAME.sp, runs ngspice on one thread
+    with a passive OpenMP wait (spinning waits slow runs side by side many
+    times over), keeps its log as NAME.log, and returns the log; fails on an
+    exit code or a log that check refuses."""
+    folder = Path(folder).resolve()
     prepare(folder)
-    path = (Path(folder) / f"{name}.sp").resolve()
+    path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {path}; see {name}.log")
     check(log, f"{path}; see {name}.log")
-    return figures(log)
+    return log
+
+
+def run(deck, folder, name="run"):
+    """Runs the deck (see ngspice) and returns the printed figures."""
+    return figures(ngspice(deck, folder, name))
 
 
 # marks of an analysis that did not converge, though ngspice goes on

@@ -1,13 +1,12 @@
 """The Liberty characteriser and the Verilog delays taken from it."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from bovra import charlib, verilog_delays
+from bovra import charlib, spice, verilog_delays
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "charlib"
@@ -78,12 +77,7 @@ def test_middle_delay_against_a_second_measure(tmp_path):
                                  "meas tran start when v(inp)=v(inn) rise=1\n"
                                  "let second = cross - start\n"
                                  'echo "second_delay = $&second"\n.endc')
-    from bovra import spice
-    spice.prepare(tmp_path)
-    (tmp_path / "d.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE"))
-    second = float(re.search(r"second_delay = ([-0-9.eE+]+)", result.stdout).group(1))
+    second = spice.run(deck, tmp_path, "second")["second_delay"]
     text = (ROOT / "liberty" / "bovra_tt.lib").read_text()
     outp = text[text.index("pin (outp)"):]
     rows = re.search(r'cell_rise \(bovra_grid\) \{\s*values \((.*?)\) ;', outp, re.S).group(1)

@@ -44,15 +44,7 @@ def printed(tmp_path_factory):
 def deck(folder, name, source, control):
     lines = [f"* {name}", spice.header("tt")] + bench.circuit(SCHEMATICS, source) + [".control"] + control + [
         ".endc", ".end"]
-    spice.prepare(folder)
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    spice.check(log, name)
-    return spice.figures(log)
+    return spice.run("\n".join(lines) + "\n", folder, name)
 
 
 def test_swing_and_current_against_operating_points(printed):
