@@ -22,21 +22,23 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 # slice arrays of our own cells, in slice order
-SLICES := bovra_slice_pad
-SLICE_CELLS_bovra_slice_pad := bovra_clamp_bus bovra_pad_pair bovra_termination
+SLICES := bovra_slice
+SLICE_CELLS_bovra_slice := bovra_clamp_bus bovra_pad_pair bovra_termination bovra_cml_bias bovra_cml_buffer
 SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
-.PHONY: all layout lef arrays liberty verilog test unit rails signoff review compare bondpad clean
+SLICE_RC := build/slice_rc/bovra_slice.spice
+
+.PHONY: all layout lef arrays slice-rc liberty verilog test unit rails signoff review compare bondpad clean
 .DELETE_ON_ERROR:
 
-all: layout lef arrays liberty verilog
+all: layout lef arrays slice-rc liberty verilog
 
 layout: $(GDS)
 lef: $(LEF)
 arrays: $(ARRAY_GDS) $(SLICE_GDS)
 
 # LAYOUT
-build/gds/%.gds: layout/%.rb layout/ring.rb
+build/gds/%.gds: layout/%.rb layout/ring.rb layout/tracks.json
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd out=$@ -r $<
 
@@ -51,7 +53,7 @@ build/lef/%.lef: build/gds/%.gds bovra/lef.py
 # EDGE ARRAYS
 # each cell between two of the kit's 1 um fillers, with the array's netlist
 define edge_array
-build/gds/bovra_edge_$(1)_$(2).gds build/schematic/bovra_edge_$(1)_$(2).spice &: build/gds/bovra_$(1).gds layout/edge_array.rb layout/ring.rb
+build/gds/bovra_edge_$(1)_$(2).gds build/schematic/bovra_edge_$(1)_$(2).spice &: build/gds/bovra_$(1).gds layout/edge_array.rb layout/ring.rb layout/tracks.json
 	@mkdir -p build/gds build/schematic
 	$$(KLAYOUT) -rd cell=bovra_$(1) -rd orientation=$(2) -rd out=build/gds/bovra_edge_$(1)_$(2).gds \
 	  -rd netlist=build/schematic/bovra_edge_$(1)_$(2).spice -r layout/edge_array.rb
@@ -64,12 +66,21 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 define slice_array
-build/gds/$(1).gds build/schematic/$(1).spice &: $(SLICE_CELLS_$(1):%=build/gds/%.gds) layout/slice_array.rb layout/ring.rb
+build/gds/$(1).gds build/schematic/$(1).spice &: $(SLICE_CELLS_$(1):%=build/gds/%.gds) layout/slice_array.rb layout/ring.rb layout/tracks.json
 	@mkdir -p build/gds build/schematic
 	$$(KLAYOUT) -rd name=$(1) -rd cells=$(subst $(space),$(comma),$(SLICE_CELLS_$(1))) -rd out=build/gds/$(1).gds \
 	  -rd netlist=build/schematic/$(1).spice -r layout/slice_array.rb
 endef
 $(foreach slice,$(SLICES),$(eval $(call slice_array,$(slice))))
+
+# THE SLICE ARRAY'S RC EXTRACTION
+# Magic's rc extraction of the array without its Dn strips, with the Dn
+# diodes of its c extraction put back; signoff takes it as the array's own
+slice-rc: $(SLICE_RC)
+
+$(SLICE_RC): build/gds/bovra_slice.gds build/schematic/bovra_slice.spice bovra/slice_rc.py bovra/netlist.py
+	$(PYTHON) -m bovra.slice_rc build/gds/bovra_slice.gds build/schematic/bovra_slice.spice \
+	  --work build/slice_rc/work -o $@
 
 # LIBERTY AND VERILOG DELAYS
 # bovra_cml_buffer characterised on its extraction at the four corners, and
@@ -93,7 +104,7 @@ build/verilog/bovra_cml_buffer.v: build/liberty/bovra_tt.lib bovra/verilog_delay
 test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) || status=1; \
+	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) $(SLICE_GDS:%=--slice %) || status=1; \
 	signoff run signoff/bovra.toml || status=1; \
 	signoff run signoff/ring.toml || status=1; \
 	exit $$status
@@ -102,7 +113,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 rails: arrays
-	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS)
+	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) $(SLICE_GDS:%=--slice %)
 
 signoff: all
 	signoff run signoff/bovra.toml

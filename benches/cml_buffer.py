@@ -147,9 +147,10 @@ class Runner:
             spice.ngspice("\n".join(deck) + "\n", self.folder, name)
         except RuntimeError as error:
             raise BenchError(str(error)) from error
-        table = read_table((self.folder / f"{name}.txt").read_text(), len(vectors))
+        written = spice.run_folder(self.folder, name)
+        table = read_table((written / f"{name}.txt").read_text(), len(vectors))
         try:
-            waves = soa.read_waves((self.folder / f"{name}.soa.txt").read_text())
+            waves = soa.read_waves((written / f"{name}.soa.txt").read_text())
         except soa.SoaError as error:
             raise BenchError(str(error)) from error
         self.margins.append(waves)
@@ -280,7 +281,6 @@ def main(arguments=None):
             if not str(path) or not path.is_file():
                 raise BenchError(f"{name} names no file: {path}")
         folder = folder.resolve()
-        spice.prepare(folder)
         text = netlist.read_text()
         bias = bias_netlist(text, folder)
         ports = ["bufsup", "0", "vdd", "0", "esd", "bias", "outp", "outn", "inp", "inn"]

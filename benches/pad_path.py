@@ -1,102 +1,39 @@
 """Metal resistance from each pad to the bus clamp's drains (pad_path, DR-10).
 
-Measured on an rc extraction of bovra_slice_pad, the slice array that holds
-bovra_clamp_bus, bovra_pad_pair and bovra_termination side by side. Each pad
-diode Dp (dpantenna, pad to esd) counts as a short; every finger of the bus
-clamp has its esd terminal joined to one sink; all other devices are left
-out. One ampere into a pad's port then gives the path's resistance:
+Measured on the rc extraction of bovra_slice, the slice array, which signoff
+hands over as the cell's netlist ($SIGNOFF_NETLIST; built by bovra/slice_rc.py,
+whose Dn diodes sit on their port nodes and lie on no path from a pad
+through Dp to the bus). Each pad diode Dp (dpantenna, pad to esd) counts as
+a short; every finger of the bus clamp has its esd terminal joined to one
+sink; all other devices are left out. One ampere into a pad's port then
+gives the path's resistance:
 
     r_path_ohm   printed once for padp and once for padn
 
-signoff's rc extraction (Magic) stops with a segmentation fault on a
-flattened dantenna, so the array is extracted as a copy without its Dn
-strips (the dantenna's diffusion, contacts and marker; the pin metal that
-feeds them stays). No Dn lies on a path from a pad through Dp to the bus.
-The copy, its schematic (the array's, less the dantenna lines) and a
-configuration naming it are written into the run folder, and
-`signoff extract` extracts it there.
-
 Run by signoff as a command bench; no corner bears on it (Magic's sheet
 resistances are nominal). Exits non-zero when a file or device is missing,
-the extraction or ngspice fails, or a figure is not printed.
+ngspice fails, or a figure is not printed.
 """
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bovra import spice  # noqa: E402
 from bovra.netlist import NetlistError, on_net, split_instance, subckt, value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-ARRAY = "bovra_slice_pad"
-COPY = "bovra_pad_path"
+ARRAY = "bovra_slice"
 PADS = ("padp", "padn")
-RECOG_DIODE = (99, 31)
-REMOVED = [(1, 0), (6, 0), RECOG_DIODE]     # Activ, Cont and the diode marker
-NWELL = (31, 0)
 
 
 class BenchError(Exception):
     pass
 
 
-# THE MEASURED COPY
-
-def copy_without_dn(source, target, name):
-    """Writes the flattened array without its dantenna strips; returns their count."""
-    layout = db.Layout()
-    layout.read(str(source))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise BenchError(f"{source}: expected one top cell, found {len(tops)}")
-    top = tops[0]
-    layout.flatten(top.cell_index(), -1, True)
-    marker = db.Region(top.shapes(layout.layer(*RECOG_DIODE))).merged()
-    nwell = db.Region(top.shapes(layout.layer(*NWELL)))
-    strips = marker.not_interacting(nwell)
-    for spec in REMOVED:
-        index = layout.layer(*spec)
-        kept = db.Region(top.shapes(index)) - strips
-        top.shapes(index).clear()
-        top.shapes(index).insert(kept)
-    top.name = name
-    layout.write(str(target))
-    return strips.count()
-
-
-def schematic_without_dn(text, name):
-    """The array's schematic without its dantenna lines; returns it and their count."""
-    out, count = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX" and "dantenna" in words:
-            count += 1
-            continue
-        out.append(line.replace(ARRAY, name))
-    return "\n".join(out) + "\n", count
-
-
-def config(folder):
-    return (
-        "# pad_path's measured copy; written by benches/pad_path.py\n"
-        'kind = "analog"\n'
-        'kit = "ihp-sg13g2"\n'
-        "[library]\n"
-        f'cells = ["{COPY}"]\n'
-        f'layout = "{folder}/{{cell}}.gds"\n'
-        f'schematic = "{folder}/{{cell}}.spice"\n'
-        'joined = ["iovss", "iovdd", "vdd", "vss", "esd"]\n'
-        "[[cell]]\n"
-        f'name = "{COPY}"\n'
-        'parasitics = "rc"\n'
-    )
-
+# THE ARRAY
 
 def clamp_instance(schematic_text):
     """The instance name of bovra_clamp_bus in the array's schematic."""
@@ -203,29 +140,12 @@ def run_deck(text, folder, name):
 
 # THE BENCH
 
-def measure(folder, gds, schematic, extract=True):
-    for path in (gds, schematic):
+def measure(folder, netlist, schematic):
+    for path in (netlist, schematic):
         if not path.is_file():
-            raise BenchError(f"{path}: no such file (make arrays builds it)")
-    text = schematic.read_text()
-    gate = clamp_instance(text) + "_trig"
-    removed = copy_without_dn(gds, folder / f"{COPY}.gds", COPY)
-    copy_text, count = schematic_without_dn(text, COPY)
-    if removed != count or not count:
-        raise BenchError(f"the layout has {removed} dantenna strips and the schematic {count}")
-    (folder / f"{COPY}.spice").write_text(copy_text)
-    (folder / "pad_path.toml").write_text(config(folder))
-    netlist = folder / "extracted" / f"{COPY}.spice"
-    if extract:
-        result = subprocess.run(["signoff", "extract", str(folder / "pad_path.toml"), COPY,
-                                 "--out", str(folder / "extract"), "--to", str(folder / "extracted")],
-                                cwd=ROOT, capture_output=True, text=True)
-        (folder / "extract.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"signoff extract exited with {result.returncode}; see {folder / 'extract.log'}")
-    if not netlist.is_file():
-        raise BenchError(f"{netlist}: no extracted netlist")
-    _, body = subckt(netlist.read_text(), COPY)
+            raise BenchError(f"{path}: no such file")
+    gate = clamp_instance(schematic.read_text()) + "_trig"
+    _, body = subckt(netlist.read_text(), ARRAY)
     figures = {}
     for pad in PADS:
         lines, node = path_deck(body, pad, gate)
@@ -235,14 +155,16 @@ def measure(folder, gds, schematic, extract=True):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / f"{ARRAY}.gds"))
     parser.add_argument("--schematic", default=str(ROOT / "build" / "schematic" / f"{ARRAY}.spice"))
     args = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
     try:
         if not str(folder) or not folder.is_dir():
             raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
-        figures = measure(folder.resolve(), Path(args.gds), Path(args.schematic))
+        if not str(netlist):
+            raise BenchError("SIGNOFF_NETLIST is not set")
+        figures = measure(folder.resolve(), netlist, Path(args.schematic))
     except (BenchError, NetlistError) as error:
         print(f"pad_path: {error}", file=sys.stderr)
         return 1

@@ -2,14 +2,15 @@
 
 For each corner of the specification, on the netlists that `signoff extract`
 writes, it runs ngspice once for each input slew and output load (three by
-three), one thread a run, several runs side by side, and writes
-bovra_CORNER.lib. The buffer is fed by bovra_cml_bias; its inputs are driven
-as a complementary pair of straight ramps between the logic check's levels
-(vddio - 0.7 and vddio - 0.5), and each output carries the load.
+three), one thread a run, several runs side by side, each in a folder of
+its own, and writes bovra_CORNER.lib. The buffer is fed by bovra_cml_bias;
+its inputs are driven as a complementary pair of straight ramps between the
+logic check's levels (vddio - 0.7 and vddio - 0.5), and each output carries
+the load.
 
-Each arc is measured differentially, as the buffer is used: delay from the
-input crossing (inp = inn) to the output crossing (outp = outn), and
-transition as 20% to 80% of the output's swing on the pin itself. A run
+Each arc is timed pin by pin, as Liberty reads it: delay from the related
+input pin's mid level to the output pin's 50% point, and transition as 20%
+to 80%, both of the output's settled swing on the pin itself. A run
 that fails, does not converge or leaves a measure out fails the whole
 corner; the characteriser then exits non-zero and leaves no Liberty file
 for that corner, and none is left from an earlier run.
@@ -33,13 +34,14 @@ AREA = 3600.0
 STEP_PS = 0.2
 MAX_STEP_PS = 0.5                   # a step cap; ngspice ended some runs at the stop time without it
 START_PS = 100.0
-MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran", "rise_tran_n", "fall_tran_n")
-# each output's tables: the differential delay in the sense the pin moves,
-# and the pin's own transitions; outn rises when the input pair falls
+STOP_PS = 400.0                     # from the edge to the end of each transient
+MEASURES = ("rise_delay", "fall_delay", "rise_delay_n", "fall_delay_n",
+            "rise_tran", "fall_tran", "rise_tran_n", "fall_tran_n")
+# each output's tables, from its own related pin: outp from inp, outn from inn
 TABLES = {
     "outp": {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
              "rise_transition": "rise_tran", "fall_transition": "fall_tran"},
-    "outn": {"cell_rise": "fall_delay", "cell_fall": "rise_delay",
+    "outn": {"cell_rise": "rise_delay_n", "cell_fall": "fall_delay_n",
              "rise_transition": "rise_tran_n", "fall_transition": "fall_tran_n"},
 }
 
@@ -49,15 +51,38 @@ class CharError(Exception):
 
 
 def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
-    """A run at one grid point: a rising input edge at START_PS and a falling
-    one 400 ps later, with delay and transition measures for outp and outn."""
+    """A run at one grid point: two transients, each from the operating point
+    with one input edge at START_PS (inp rising and inn falling, then the
+    other way), with delay and transition measures for outp and outn, each
+    from its own input pin's mid level to its own 50% point."""
+    vddio = spice.corner(corner)["params"]["vddio"]
     ramp = slew_ps / 0.6 * 1e-12          # 0% to 100% from a 20%-80% slew
     t0 = START_PS * 1e-12
-    t1 = t0 + 400e-12
-    end = t1 + 380e-12
+    end = t0 + STOP_PS * 1e-12
     hold = end + 1e-9                      # the sources hold past the stop
-    lo = f"{{vddio - {LOW}}}"
-    hi = f"{{vddio - {HIGH}}}"
+    lo, hi = vddio - LOW, vddio - HIGH
+    middle = vddio - (LOW + HIGH) / 2
+
+    def edge(first, second):
+        return f"0 {first:.4f} {t0:.4e} {first:.4f} {t0 + ramp:.4e} {second:.4f} {hold:.4e} {second:.4f}"
+
+    def timing(pin, source, low, high, edges):
+        """Measures on the current plot; low and high are the pin's settled levels."""
+        lines = [
+            f"let {pin}20 = {low} + 0.2 * ({high} - {low})",
+            f"let {pin}50 = {low} + 0.5 * ({high} - {low})",
+            f"let {pin}80 = {low} + 0.8 * ({high} - {low})",
+        ]
+        for name, sense in edges:
+            if name.endswith("delay") or name.endswith("delay_n"):
+                lines.append(f"meas tran {name} trig v({source}) val={middle:.4f} {sense}=1 "
+                             f"targ v({pin}) val=$&{pin}50 {sense}=1")
+            else:
+                a, b = (20, 80) if sense == "rise" else (80, 20)
+                lines.append(f"meas tran {name} trig v({pin}) val=$&{pin}{a} {sense}=1 "
+                             f"targ v({pin}) val=$&{pin}{b} {sense}=1")
+        return lines
+
     lines = [
         f"* {CELL} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
         spice.header(corner).rstrip(),
@@ -68,29 +93,28 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
         "vio iovdd 0 {vddio}",
         "vcore vdd 0 {vdd}",
         "vesd esd 0 {vddio - 0.5}",
-        f"vinp inp 0 pwl(0 {lo} {t0:.4e} {lo} {t0 + ramp:.4e} {hi} {t1:.4e} {hi} {t1 + ramp:.4e} {lo} {hold:.4e} {lo})",
-        f"vinn inn 0 pwl(0 {hi} {t0:.4e} {hi} {t0 + ramp:.4e} {lo} {t1:.4e} {lo} {t1 + ramp:.4e} {hi} {hold:.4e} {hi})",
+        f"vinp inp 0 pwl({edge(lo, hi)})",
+        f"vinn inn 0 pwl({edge(hi, lo)})",
         f"cp outp 0 {load_ff}f",
         f"cn outn 0 {load_ff}f",
         ".control",
         "option noinit",
+        # Each edge starts from the operating point: after an edge the HBTs'
+        # self-heating takes far longer than a transient to settle, and an
+        # edge run 400 ps after another was 1.8 ps faster than from rest.
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
-        "let vin = v(inp) - v(inn)",
-        "let vout = v(outp) - v(outn)",
-        "meas tran vol min v(outp)",
-        "meas tran voh max v(outp)",
-        "let v20 = vol + 0.2 * (voh - vol)",
-        "let v80 = vol + 0.8 * (voh - vol)",
-        "meas tran rise_delay trig vin val=0 rise=1 targ vout val=0 rise=1",
-        "meas tran fall_delay trig vin val=0 fall=1 targ vout val=0 fall=1",
-        "meas tran rise_tran trig v(outp) val=$&v20 rise=1 targ v(outp) val=$&v80 rise=1",
-        "meas tran fall_tran trig v(outp) val=$&v80 fall=1 targ v(outp) val=$&v20 fall=1",
-        "meas tran voln min v(outn)",
-        "meas tran vohn max v(outn)",
-        "let w20 = voln + 0.2 * (vohn - voln)",
-        "let w80 = voln + 0.8 * (vohn - voln)",
-        "meas tran rise_tran_n trig v(outn) val=$&w20 rise=1 targ v(outn) val=$&w80 rise=1",
-        "meas tran fall_tran_n trig v(outn) val=$&w80 fall=1 targ v(outn) val=$&w20 fall=1",
+        f"meas tran vol find v(outp) at={t0:.4e}",
+        f"meas tran vohn find v(outn) at={t0:.4e}",
+        f"alter @vinp[pwl] = [ {edge(hi, lo)} ]",
+        f"alter @vinn[pwl] = [ {edge(lo, hi)} ]",
+        f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
+        f"meas tran voh find v(outp) at={t0:.4e}",
+        f"meas tran voln find v(outn) at={t0:.4e}",
+        *timing("outp", "inp", "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
+        *timing("outn", "inn", "voln", "tran1.vohn", [("rise_delay_n", "rise"), ("rise_tran_n", "rise")]),
+        "setplot tran1",
+        *timing("outp", "inp", "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
+        *timing("outn", "inn", "tran2.voln", "vohn", [("fall_delay_n", "fall"), ("fall_tran_n", "fall")]),
         ".endc",
         ".end",
     ]
@@ -98,7 +122,7 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
 
 
 def measures(log):
-    """The four measures of a run's log, in seconds; any missing is an error."""
+    """The measures of a run's log, in seconds; any missing is an error."""
     try:
         spice.check(log, "a characterisation run")
     except RuntimeError as error:
@@ -163,9 +187,10 @@ def liberty(corner, points):
     return f"""/* bovra_{corner}: Liberty view of bovra_cml_buffer at the specification's
    corner {corner} ({c['process']}, iovdd {vddio} V, vdd {c['vdd']} V, {c['temp']} C).
    Generated by bovra/charlib.py (make liberty) from the cell's extracted
-   netlist; do not edit. Delays are differential: input crossing to output
-   crossing, in the sense the output pin moves; transitions are 20% to 80%
-   of the output pin's own swing. */
+   netlist; do not edit. Delays run from the related input pin's mid level
+   to the output pin's 50% point, and transitions from 20% to 80%, both of
+   the output pin's own settled swing. The cell runs on iovdd; the
+   library's voltage is the corner's vdd, as in the kit's sg13g2_io. */
 library (bovra_{corner}) {{
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -174,8 +199,12 @@ library (bovra_{corner}) {{
   capacitive_load_unit (1, pf) ;
   pulling_resistance_unit : "1kohm" ;
   leakage_power_unit : "1nW" ;
+  voltage_map (vdd, {c['vdd']}) ;
+  voltage_map (iovdd, {vddio}) ;
+  voltage_map (iovss, 0) ;
+  voltage_map (vss, 0) ;
   nom_process : 1 ;
-  nom_voltage : {vddio} ;
+  nom_voltage : {c['vdd']} ;
   nom_temperature : {c['temp']} ;
   input_threshold_pct_rise : 50 ;
   input_threshold_pct_fall : 50 ;
@@ -187,7 +216,7 @@ library (bovra_{corner}) {{
   slew_upper_threshold_pct_fall : 80 ;
   operating_conditions ({corner}) {{
     process : 1 ;
-    voltage : {vddio} ;
+    voltage : {c['vdd']} ;
     temperature : {c['temp']} ;
   }}
   default_operating_conditions : {corner} ;
@@ -245,7 +274,6 @@ library (bovra_{corner}) {{
 def characterise(corner, buffer_netlist, bias_netlist, folder, workers):
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
-    spice.prepare(folder)
     jobs = [(corner, buffer_netlist, bias_netlist, s, load, folder) for s in SLEWS_PS for load in LOADS_FF]
     points = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:

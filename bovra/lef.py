@@ -25,6 +25,11 @@ BOUNDARY = (189, 4)  # prBoundary
 
 POWER = {"iovdd", "vdd", "esd"}
 GROUND = {"iovss", "vss"}
+# signal pins of cells with logic, as their Verilog and Liberty give them;
+# every other pin is INOUT
+DIRECTIONS = {
+    "bovra_cml_buffer": {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT"},
+}
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 IO_LEF = "ihp-sg13g2/libs.ref/sg13g2_io/lef/sg13g2_io.lef"
@@ -203,7 +208,8 @@ def abstract(path):
 
     # PINS
     for net in sorted(ports):
-        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use(net)} ;"]
+        direction = DIRECTIONS.get(name, {}).get(net, "INOUT")
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use(net)} ;"]
         shapes = []
         for layer, polygon in ports[net]:
             boxes = rectangles(polygon, exact=True, dbu=dbu)

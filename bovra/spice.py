@@ -1,5 +1,7 @@
 """Small ngspice decks on the kit's models at one of the specification's corners."""
 
+import contextlib
+import fcntl
 import os
 import re
 import shutil
@@ -63,25 +65,54 @@ def figures(log):
 
 def prepare(folder):
     """The kit's ngspice start-up file, which loads its compiled models."""
-    shutil.copy(models().parent / ".spiceinit", Path(folder) / ".spiceinit")
+    source = models().parent / ".spiceinit"
+    if not source.is_file():
+        raise RuntimeError(f"no ngspice start-up file at {source}")
+    shutil.copy(source, Path(folder) / ".spiceinit")
+
+
+def run_folder(folder, name):
+    """Where the run NAME in folder works: folder/NAME."""
+    return Path(folder).resolve() / name
+
+
+@contextlib.contextmanager
+def claim(path):
+    # The lock is an flock on the folder, which the kernel drops if the
+    # process dies, so a killed build never blocks the next. A second run of
+    # the same name fails at once rather than share the first's files.
+    handle = os.open(path, os.O_RDONLY)
+    try:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise RuntimeError(f"{path} is in use by another ngspice run") from None
+        yield path
+    finally:
+        os.close(handle)
 
 
 def ngspice(deck, folder, name="run"):
-    """Writes the deck into folder as NAME.sp, runs ngspice on one thread
-    with a passive OpenMP wait (spinning waits slow runs side by side many
-    times over), keeps its log as NAME.log, and returns the log; fails on an
-    exit code or a log that check refuses."""
+    """Runs the deck in folder/NAME/, a folder of its own that holds the
+    kit's start-up file, the deck as NAME.sp and whatever the deck writes;
+    one thread with a passive OpenMP wait (spinning waits slow runs side by
+    side many times over). Keeps the log as folder/NAME.log and returns it;
+    fails on a folder in use, an exit code or a log that check refuses."""
     folder = Path(folder).resolve()
-    prepare(folder)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    work = run_folder(folder, name)
+    work.mkdir(parents=True, exist_ok=True)
+    with claim(work):
+        prepare(work)
+        path = work / f"{name}.sp"
+        path.write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, env=env, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        kept = folder / f"{name}.log"
+        kept.write_text(log)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {path}; see {name}.log")
-    check(log, f"{path}; see {name}.log")
+        raise RuntimeError(f"ngspice exited with {result.returncode} on {path}; see {kept}")
+    check(log, f"{path}; see {kept}")
     return log
 
 

@@ -138,11 +138,10 @@ via1(layout, top, low[0], low[1], low[2], low[3])
 B.cuts(layout, top, "Via2", TIE[0] + 0.25, 58.0, TIE[2] - 0.25, 59.85)
 
 # STACKS
-# each lane up to its stack; the bias track starts at its stack, the
-# output tracks at theirs
+# each lane up to its stack; the output tracks start at theirs, while the
+# bias track runs on from edge to edge to the converter
 holes = []
 starts = {}
-ends = {}
 LANES.each do |net, (x0, x1)|
   y = B::TRACKS.fetch(net)[0].sum / 2
   from = { "inp" => q1[:b][1] - 0.14, "inn" => q2[:b][1] - 0.14, "outn" => RL_Y + RL_L + 0.13,
@@ -150,9 +149,21 @@ LANES.each do |net, (x0, x1)|
   rect(layout, top, "Metal2", x0, from, x1, y + 0.4)
   holes << B.holes_for(B.via_stack(layout, top, x0, x1, y, "Metal2", "TopMetal2"))
 end
-starts["bias"] = LANES["bias"][0] - 0.65
 starts["outp"] = LANES["outp"][0] - 0.65
 starts["outn"] = LANES["outn"][0] - 0.65
+
+# SHIELD TIE
+# The shield track between the input and output tracks is tied into the
+# upper iovss rail piece; no other cell on its piece of the shield does so.
+# The column runs right of the bias lane and steps left to its stack, whose
+# TopMetal1 hole must stay clear of the inp and outn holes and of the edge.
+SHIELD_COLUMN = [16.3, 16.8]
+SHIELD_STACK = [15.0, 15.7]
+shield_y = B::TRACKS.fetch("shield")[0].sum / 2
+rect(layout, top, "Metal2", SHIELD_COLUMN[0], 132.6, SHIELD_COLUMN[1], shield_y + 0.4)
+rect(layout, top, "Metal2", SHIELD_STACK[0], shield_y - 0.4, SHIELD_COLUMN[1], shield_y + 0.4)
+B.cuts(layout, top, "Via2", SHIELD_COLUMN[0] + 0.05, 132.9, SHIELD_COLUMN[1] - 0.05, 133.85)
+holes << B.holes_for(B.via_stack(layout, top, *SHIELD_STACK, shield_y, "Metal2", "TopMetal2"))
 
 # RAILS, TRACKS AND PORTS
 B.draw(layout, top, WIDTH, B.merge_holes(*holes), starts: starts)

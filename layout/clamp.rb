@@ -27,6 +27,12 @@ module BovraClamp
     "hv" => { "nmos" => "nmosHV", "pmos" => "pmosHV" },
   }
   PITCH_OVER_L = 0.38              # contacted finger pitch of the kit's MOS PCells, less L
+  M1_SPACE = 0.18                  # M1.b
+  M2_SPACE = 0.21                  # Mn.b
+  TIE_LEAST = 0.3                  # one contact in active: Cnt.a and Cnt.c
+
+  # STRAP
+  STRAP_W = 0.5                    # Metal1 from the driver's trig pad to the core's gate bar
 
   # BANDS
   STRIP_H = 0.25                   # Metal1 and Metal2 over each source or drain row
@@ -73,19 +79,25 @@ module BovraClamp
       @drain_line = [1.4, 2.2]
       @source_line = [@w - 3.4, @w - 2.8]
       @det_line = [@w - 1.9, @w - 1.3]
-      @strap = [@w / 2 - 0.25, @w / 2 + 0.25]
+      # set by the core, over its gate bar
+      @strap = nil
+      # y spans of the support parts, for the strap's path
+      @parts = {}
     end
 
     def run
       gate_y = @p[:core][:style] == :bands ? bands : columns
       y = @p[:support][:y]
       @p[:support][:order].each do |part|
+        y0 = y
         y = case part
             when :resistor then resistor(y)
             when :capacitor then capacitor(y)
             when :driver then driver(y, gate_y)
             end
+        @parts[part] = [y0, y]
       end
+      check_strap_path
       lines
       ties
       B.draw(@layout, @top, @w, @holes)
@@ -135,6 +147,10 @@ module BovraClamp
       device = B.device(@layout, @kind["nmos"], { "w" => "#{fingers * w}u", "l" => "#{c[:l]}u", "ng" => "#{fingers}" })
       columns = [[outer[0], outer[0] + w], [outer[1] - w, outer[1]]]
       raise "finger width #{w} leaves no room for the gate bar" if columns[0][1] + 0.15 > gate_bar[0] + 1e-6
+
+      # The bands' gate bars have no Metal1 of their own: the strap runs on
+      # up over their contact columns.
+      @strap = [gate_bar.sum / 2 - STRAP_W / 2, gate_bar.sum / 2 + STRAP_W / 2]
 
       c[:bands].each do |band|
         y0 = band[:y]
@@ -189,6 +205,9 @@ module BovraClamp
       band_spines = [[0.3, 0.6], [@w - 0.6, @w - 0.3]]
       rows = @p[:core][:bands].map { |band| band[:y] - TIE_ROW_GAP - TIE_ROW_H }
       halves = [[@ties[0][0], @strap[0] - 0.3], [@strap[1] + 0.3, @ties[1][1]]]
+      if halves.any? { |x0, x1| x1 - x0 < TIE_LEAST - 1e-6 }
+        raise "the band ties have no room beside the strap at x #{@strap[0]} (width #{@w})"
+      end
       metal = [[band_spines[0][0], halves[0][1]], [halves[1][0], band_spines[1][1]]]
       band_spines.each { |m0, m1| rect("Metal1", m0, @p[:ties][1] - 0.5, m1, rows.max + TIE_ROW_H) }
       rows.each do |y|
@@ -252,12 +271,27 @@ module BovraClamp
       # one Metal1 bar over the gate contacts of every block
       bar = c[:gate] == :top ? [y1 + 0.2, y1 + 0.6] : [y0 - 0.6, y0 - 0.2]
       rect("Metal1", xs.first + 0.34, bar[0], xs.last + block_w - 0.34, bar[1])
+      place_strap(xs.first + 0.34, xs.last + block_w - 0.34)
+      @core_y = [y0, y1]
       core_ties(xs, block_w, y0, y1)
       x1 = xs.last + block_w
       stitch(net(:source), source_span, CORE_X0, x1)
       stitch(net(:drain), drain_span, CORE_X0, x1) unless c[:drain_plate]
       plate(x1) if c[:drain_plate]
       c[:gate] == :top ? bar[0] : bar[1]
+    end
+
+    # The strap lands on the gate bar's Metal1, from x0 to x1, as near the
+    # cell's centre as the bar allows. The driver stays where it is and its
+    # trig run on Metal2 follows the strap.
+    def place_strap(x0, x1)
+      c = @p[:core]
+      if x1 - x0 < STRAP_W - 1e-6
+        raise "the gate bar is #{(x1 - x0).round(3)} um long, shorter than the #{STRAP_W} um strap " \
+              "(core fingers #{c[:fingers]}, l #{c[:l]})"
+      end
+      centre = (@w / 2).clamp(x0 + STRAP_W / 2, x1 - STRAP_W / 2)
+      @strap = [centre - STRAP_W / 2, centre + STRAP_W / 2]
     end
 
     # Cuts between the layers of a rail over the core, so that the clamp
@@ -450,6 +484,7 @@ module BovraClamp
       rect("Metal2", @drain_line[0], feed_y - 0.2, pmos_x + pmos_w, feed_y + 0.2)
       @touch[:drain] << feed_y - 0.2 << feed_y + 0.2
       kx = keeper_x + 0.07
+      check_strap_x(pmos_x, kx + 0.185)
       rect("Metal1", kx - 0.025, trig_y - 0.25, kx + 0.185, trig_y + 0.25)
       column("Via1", kx + 0.08, trig_y - 0.25, trig_y + 0.25)
       rect("Metal2", @strap[0], trig_y - 0.2, kx + 0.185, trig_y + 0.2)
@@ -462,10 +497,76 @@ module BovraClamp
       @touch[:source] << a0 << a0 + 0.4
 
       # the strap to the core's gate
-      rect("Metal1", @strap[0], [trig_y - 0.25, gate_y].min, @strap[1], [trig_y + 0.25, gate_y].max)
+      @trig_y = trig_y
+      @strap_y = [[trig_y - 0.25, gate_y].min, [trig_y + 0.25, gate_y].max]
+      rect("Metal1", @strap[0], @strap_y[0], @strap[1], @strap_y[1])
       label("trig", "Metal1", @strap.sum / 2, (trig_y + gate_y) / 2)
       label("det", "Metal2", @det_line.sum / 2, gate[1] - 0.5)
       block_top
+    end
+
+    # STRAP CHECKS
+    # On Metal1 the strap passes the side ties' spines, the driver and, in
+    # bands, the lines' via stacks; its trig run on Metal2 from the strap to
+    # the keeper passes the lines.
+    def check_strap_x(pmos_x, run_end)
+      c = @p[:core]
+      core = [:fingers, :blocks, :l].select { |key| c.key?(key) }.map { |key| "#{key} #{c[key]}" }.join(", ")
+      near = ->(a0, a1, b0, b1, space) { a0 < b1 + space - 1e-6 && b0 < a1 + space - 1e-6 }
+      metal1 = [["side ties", @spines[0]], ["side ties", @spines[1]], ["driver", [pmos_x, run_end]]]
+      [:drain, :source].each do |side|
+        metal1 << ["#{side} line's via stack", stack_x(side)] if @p[:lines][side] == :stack
+      end
+      metal2 = [["drain line", @drain_line], ["source line", @source_line], ["det line", @det_line]]
+      metal1.each do |what, (x0, x1)|
+        next unless near.(@strap[0], @strap[1], x0, x1, M1_SPACE)
+        raise "the strap at x #{@strap[0].round(3)} to #{@strap[1].round(3)} comes within #{M1_SPACE} um " \
+              "of the #{what} on Metal1 (width #{@w}, core #{core})"
+      end
+      run = [[@strap[0], run_end].min, [@strap[1], run_end].max]
+      metal2.each do |what, (x0, x1)|
+        next unless near.(run[0], run[1], x0, x1, M2_SPACE)
+        raise "the trig run at x #{run[0].round(3)} to #{run[1].round(3)} comes within #{M2_SPACE} um " \
+              "of the #{what} on Metal2 (width #{@w}, core #{core})"
+      end
+    end
+
+    # The strap runs from the driver to the gate bar through no other
+    # support part and, in columns, not over the core's fingers; in bands it
+    # runs up from below the support block over every band's gate contacts.
+    def check_strap_path
+      support = @p[:support]
+      raise "support order #{support[:order].inspect} has no :driver, so nothing drives the core's gate" unless @strap_y
+      s0, s1 = @strap_y
+      @parts.each do |part, (p0, p1)|
+        next if part == :driver || s1 <= p0 + 1e-6 || p1 <= s0 + 1e-6
+        raise "the strap from the driver to the core's gate would cross the #{part}: " \
+              "put :driver next to the core in support order"
+      end
+      bottom = @parts.values.map(&:first).min
+      top = @parts.values.map(&:last).max
+      c = @p[:core]
+      if c[:style] == :bands
+        # under the lowest tie row and, with stacks, under their Metal1
+        lowest = c[:bands].map { |band| band[:y] }.min
+        limit = lowest - TIE_ROW_GAP - TIE_ROW_H - M1_SPACE
+        limit = [limit, STACK_Y - 0.4 - M1_SPACE].min if @p[:lines].values.include?(:stack)
+        if top > limit + 1e-6
+          raise "the support block reaches y #{top.round(3)}, over the bands' ties and stacks " \
+                "from y #{limit.round(3)} (support y #{support[:y]})"
+        end
+      else
+        # fingers, and gate poly on either side
+        y0, y1 = @core_y
+        if bottom < y1 + 0.7 + M1_SPACE - 1e-6 && y0 - 0.7 - M1_SPACE < top - 1e-6
+          raise "the support block from y #{bottom.round(3)} to #{top.round(3)} overlaps the core " \
+                "from y #{y0} to #{y1} (support y #{support[:y]})"
+        end
+        if s0 < y1 - 1e-6 && y0 < s1 - 1e-6
+          raise "the strap from the driver's trig pad at y #{@trig_y.round(3)} would cross the core's fingers: " \
+                "core gate #{c[:gate].inspect} must face the support block"
+        end
+      end
     end
 
     # LINES
@@ -505,9 +606,13 @@ module BovraClamp
     def stack(side)
       band_y = @p[:core][:bands].map { |band| band[:y] }.min
       metal = rail_metal(net(side), band_y)
-      x0, x1 = side == :drain ? [@drain_line[0] + 0.6, 6.0] : [@w - 6.0, @source_line[1] + 0.8]
+      x0, x1 = stack_x(side)
       B.via_stack(@layout, @top, x0, x1, STACK_Y, "Metal1", metal)
       rect(metal, x0, STACK_Y - 0.4, x1, band_y - 0.1)
+    end
+
+    def stack_x(side)
+      side == :drain ? [@drain_line[0] + 0.6, 6.0] : [@w - 6.0, @source_line[1] + 0.8]
     end
 
     # the lowest metal on which the ring puts a net over height y

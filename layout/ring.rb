@@ -1,4 +1,5 @@
 # encoding: utf-8
+require "json"
 
 module BovraRing
   DEPTH = 180.0
@@ -37,41 +38,22 @@ module BovraRing
   ]
 
   # OWN TRACKS ON TOPMETAL2
-  TRACKS = {
-    "esd" => [[134.5, 139.5], [141.5, 146.5]],
-    "vcm" => [[148.5, 150.5]],
-    "bias" => [[152.5, 154.5]],
-    "padp" => [[156.5, 158.5]],
-    "padn" => [[160.5, 162.5]],
-    "outp" => [[156.5, 158.5]],
-    "outn" => [[160.5, 162.5]],
-    "shield" => [[164.5, 166.5]],
-    "inp" => [[168.5, 170.5]],
-    "inn" => [[172.5, 174.5]],
-  }
-  TRACK_NET = Hash.new { |_, track| track }.merge("shield" => "iovss")
+  # The table is shared with bovra/railtrace.py, which traces the tracks
+  # across the slice array.
+  TABLE_PATH = File.join(File.dirname(__FILE__), "tracks.json")
+  TABLE = begin
+    JSON.parse(File.read(TABLE_PATH))
+  rescue SystemCallError, JSON::ParserError => error
+    raise "cannot read the track table #{TABLE_PATH}: #{error.message}"
+  end
+  TRACKS = TABLE.fetch("tracks").transform_values { |spans| spans.map { |span| span.map(&:to_f) } }
+  TRACK_NET = Hash.new { |_, track| track }.merge(TABLE.fetch("track_net"))
 
-  SLICE = %w(bovra_clamp_bus bovra_pad_pair bovra_termination bovra_secondary_clamp
-             bovra_cml_bias bovra_cml_buffer bovra_cml_to_cmos)
+  SLICE = TABLE.fetch("slice")
 
   # first and last slice cell of each signal track; shield is added where both groups meet
-  RUNS = {
-    "vcm" => %w(bovra_termination bovra_cml_bias),
-    "bias" => %w(bovra_cml_bias bovra_cml_to_cmos),
-    "padp" => %w(bovra_pad_pair bovra_termination),
-    "padn" => %w(bovra_pad_pair bovra_termination),
-    "outp" => %w(bovra_cml_buffer bovra_cml_to_cmos),
-    "outn" => %w(bovra_cml_buffer bovra_cml_to_cmos),
-    "inp" => %w(bovra_pad_pair bovra_cml_buffer),
-    "inn" => %w(bovra_pad_pair bovra_cml_buffer),
-  }
-  OFF_SLICE = {
-    "bovra_bias_mirror" => %w(esd bias),
-    "bovra_filler_10" => %w(esd vcm bias),
-    "bovra_corner" => %w(esd bias),
-    "bovra_clamp_lv" => [],
-    "bovra_clamp_hv" => [],
-  }
+  RUNS = TABLE.fetch("runs")
+  OFF_SLICE = TABLE.fetch("off_slice")
 
   # TRACK ORDER BY CELL
   def self.tracks_of(cell_name)

@@ -1,8 +1,13 @@
 """The Liberty characteriser and the Verilog delays taken from it."""
 
+import itertools
 import re
+import shutil
 import subprocess
+import threading
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -35,13 +40,19 @@ def test_empty_output_fails():
         charlib.measures("")
 
 
-def test_outn_takes_the_other_edge():
+def test_each_output_takes_its_own_pin_delays():
     points = {(s, load): charlib.measures((CASES / "good.out").read_text())
               for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
     text = charlib.liberty("tt", points)
-    outn = text[text.index("pin (outn)"):]
-    rise = re.search(r'cell_rise \(bovra_grid\) \{\s*values \( "([0-9.]+)', outn).group(1)
-    assert float(rise) == pytest.approx(5.82e-3)
+
+    def first(pin, group):
+        part = text[text.index(f"pin ({pin})"):]
+        return float(re.search(group + r' \(bovra_grid\) \{\s*values \( "([0-9.]+)', part).group(1))
+
+    assert first("outp", "cell_rise") == pytest.approx(7.99e-3)
+    assert first("outp", "cell_fall") == pytest.approx(5.82e-3)
+    assert first("outn", "cell_rise") == pytest.approx(6.11e-3)
+    assert first("outn", "cell_fall") == pytest.approx(5.91e-3)
 
 
 def test_a_failed_corner_leaves_no_file(tmp_path):
@@ -55,6 +66,71 @@ def test_a_failed_corner_leaves_no_file(tmp_path):
     assert not stale.exists()
 
 
+# RUN FOLDERS
+
+def kit_start_up():
+    return (spice.models().parent / ".spiceinit").read_bytes()
+
+
+def test_jobs_of_one_corner_run_in_different_folders(tmp_path, monkeypatch):
+    """ngspice replaced by a stand-in that prints a good run's measures."""
+    folders = []
+    lock = threading.Lock()
+
+    def stand_in(command, cwd, **options):
+        with lock:
+            folders.append(Path(cwd))
+        return subprocess.CompletedProcess(command, 0, (CASES / "good.out").read_text(), "")
+
+    monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=stand_in))
+    corner = tmp_path / "tt"
+    charlib.characterise("tt", tmp_path / "buffer.spice", tmp_path / "bias.spice", corner, 2)
+    assert len(folders) == len(set(folders)) == len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
+    for folder in folders:
+        assert folder.parent == corner.resolve()
+        assert (folder / ".spiceinit").read_bytes() == kit_start_up()
+    assert not (corner / ".spiceinit").exists()
+
+
+def test_two_workers_on_one_corner(tmp_path, monkeypatch):
+    """The full tt grid on the schematics, which have the extracted cells'
+    names and ports, with two runs side by side."""
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in (charlib.CELL, charlib.BIAS):
+        shutil.copy(ROOT / "schematic" / f"{name}.spice", netlists / f"{name}.spice")
+    runs = []
+    ngspice = spice.ngspice
+
+    def timed(deck, folder, name):
+        start = time.monotonic()
+        log = ngspice(deck, folder, name)
+        runs.append((start, time.monotonic(), spice.run_folder(folder, name)))
+        return log
+
+    monkeypatch.setattr(spice, "ngspice", timed)
+    out, work = tmp_path / "lib", tmp_path / "runs"
+    assert charlib.main(["--netlists", str(netlists), "--out", str(out), "--work", str(work),
+                         "--workers", "2", "--corners", "tt"]) == 0
+
+    # side by side, each in its own folder with the whole start-up file
+    assert any(a[0] < b[1] and b[0] < a[1] for a, b in itertools.combinations(runs, 2))
+    folders = [folder for _, _, folder in runs]
+    assert len(folders) == len(set(folders)) == len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
+    for folder in folders:
+        assert folder.parent == (work / "tt").resolve()
+        assert (folder / ".spiceinit").read_bytes() == kit_start_up()
+
+    # every point in every table
+    text = (out / "bovra_tt.lib").read_text()
+    tables = re.findall(r"values \((.*?)\) ;", text, re.S)
+    assert len(tables) == 2 * len(charlib.TABLES["outp"])
+    for rows in tables:
+        values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
+        assert len(values) == len(charlib.SLEWS_PS)
+        assert all(len(row) == len(charlib.LOADS_FF) and min(row) > 0 for row in values)
+
+
 def test_committed_liberty_reads_in_opensta(tmp_path):
     script = tmp_path / "read.tcl"
     libs = sorted((ROOT / "liberty").glob("bovra_*.lib"))
@@ -66,23 +142,57 @@ def test_committed_liberty_reads_in_opensta(tmp_path):
     assert not re.search(r"\b(Warning|Error)\b", log), log
 
 
-def test_middle_delay_against_a_second_measure(tmp_path):
-    """The typical corner's middle grid point, measured again where the two
-    output pins cross (v(outp) = v(outn)) rather than on their difference."""
+def crossing(times, values, level, rising):
+    """First time a sampled waveform crosses level in the given sense, by
+    linear interpolation."""
+    for i in range(1, len(times)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            return times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a)
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+
+
+def test_middle_delays_against_a_second_measure(tmp_path):
+    """The typical corner's middle grid point: each output's rising and
+    falling delay taken again in Python from the waveforms of both edges,
+    with each pin's levels read from the samples at the edge's start."""
     netlists = ROOT / "build" / "liberty" / "netlists"
     paths = [netlists / f"{name}.spice" for name in (charlib.CELL, charlib.BIAS)]
     assert all(p.is_file() for p in paths), "make liberty first"
     deck = charlib.deck("tt", *paths, charlib.SLEWS_PS[1], charlib.LOADS_FF[1])
-    deck = deck.replace(".endc", "meas tran cross when v(outp)=v(outn) rise=1\n"
-                                 "meas tran start when v(inp)=v(inn) rise=1\n"
-                                 "let second = cross - start\n"
-                                 'echo "second_delay = $&second"\n.endc')
-    second = spice.run(deck, tmp_path, "second")["second_delay"]
+    vectors = "v(inp) v(inn) v(outp) v(outn)"
+    deck = deck.replace(".endc", f"wrdata rising.txt {vectors}\nsetplot tran2\nwrdata falling.txt {vectors}\n.endc")
+    spice.run(deck, tmp_path, "second")
+    folder = spice.run_folder(tmp_path, "second")
+
+    def waves(name):
+        rows = [[float(word) for word in line.split()] for line in (folder / name).read_text().splitlines()]
+        return [row[0] for row in rows], {pin: [row[2 * k + 1] for row in rows]
+                                          for k, pin in enumerate(("inp", "inn", "outp", "outn"))}
+
+    t0 = charlib.START_PS * 1e-12
+    middle = spice.corner("tt")["params"]["vddio"] - (charlib.LOW + charlib.HIGH) / 2
+    edges = {"rising": waves("rising.txt"), "falling": waves("falling.txt")}
+
+    def start(edge, pin):
+        times, wave = edges[edge]
+        return wave[pin][max(i for i, t in enumerate(times) if t <= t0)]
+
+    second = {}
+    for out, source, up in (("outp", "inp", "rising"), ("outn", "inn", "falling")):
+        down = "falling" if up == "rising" else "rising"
+        half = (start(up, out) + start(down, out)) / 2
+        for edge, rising in ((up, True), (down, False)):
+            times, wave = edges[edge]
+            second[out, rising] = crossing(times, wave[out], half, rising) - crossing(times, wave[source], middle, rising)
+
     text = (ROOT / "liberty" / "bovra_tt.lib").read_text()
-    outp = text[text.index("pin (outp)"):]
-    rows = re.search(r'cell_rise \(bovra_grid\) \{\s*values \((.*?)\) ;', outp, re.S).group(1)
-    table = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
-    assert table[1][1] * 1e-9 == pytest.approx(second, rel=0.02)
+    for out in ("outp", "outn"):
+        part = text[text.index(f"pin ({out})"):]
+        for rising, group in ((True, "cell_rise"), (False, "cell_fall")):
+            rows = re.search(group + r' \(bovra_grid\) \{\s*values \((.*?)\) ;', part, re.S).group(1)
+            table = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
+            assert table[1][1] * 1e-9 == pytest.approx(second[out, rising], rel=0.02), (out, group)
 
 
 def test_verilog_delays_from_the_committed_liberty(tmp_path):

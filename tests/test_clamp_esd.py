@@ -101,7 +101,6 @@ def test_ammeter_figures_equal_the_device_currents_of_a_second_simulation(tmp_pa
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
-    kit.prepare(tmp_path)
     nmos, pmos = f"sg13_{family}_nmos", f"sg13_{family}_pmos"
     args = ["--cell", cell, "--rail", rail, "--clamp-model", nmos, "--driver-model", pmos, "--volts", str(volts)]
     assert clamp_esd.main(args) == 0

@@ -303,3 +303,33 @@ def test_repository_lef():
     paths = sorted((REPOSITORY / "lef").glob("*.lef"))
     assert paths, "lef/ holds no LEF"
     lef.check(paths)
+
+
+# PIN DIRECTIONS
+
+def verilog_directions(path):
+    """input and output ports of a Verilog model, as LEF directions."""
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.replace(",", " ").replace(";", " ").split()
+        if words and words[0] in ("input", "output"):
+            found.update({port: words[0].upper() for port in words[1:]})
+    return found
+
+
+def test_directions_follow_the_verilog_models():
+    models = sorted((REPOSITORY / "verilog").glob("*.v"))
+    assert {path.stem for path in models} == set(lef.DIRECTIONS)
+    for path in models:
+        assert lef.DIRECTIONS[path.stem] == verilog_directions(path), path.name
+
+
+def test_cell_with_logic_gets_its_directions(tmp_path):
+    layout, top = cell("bovra_cml_buffer")
+    for net, x in (("inp", 2), ("outp", 6)):
+        add(layout, top, 134, 0, box(x, 110, x + 2, 112))
+        add(layout, top, 134, 2, box(x, 110, x + 2, 112))
+        label(layout, top, 134, net, x + 1, 111)
+    pins, _ = parse(lef.abstract(save(layout, tmp_path / "test.gds")))
+    assert {net: pins[net]["DIRECTION"] for net in pins} == {
+        "inp": "INPUT", "outp": "OUTPUT", "iovdd": "INOUT", "vss": "INOUT", "padp": "INOUT"}

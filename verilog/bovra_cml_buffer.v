@@ -12,7 +12,7 @@ module bovra_cml_buffer (iovdd, iovss, vdd, vss, esd, bias, outp, outn, inp, inn
   assign outn = inn;
 
   specify
-    (inp => outp) = (8.64, 5.80);
-    (inn => outn) = (5.80, 8.64);
+    (inp => outp) = (8.05, 8.53);
+    (inn => outn) = (8.33, 8.77);
   endspecify
 endmodule

@@ -2,7 +2,7 @@
 * (the fingers share no terminal); padn's Dp hangs off a as well, through 0.4. A parallel path
 * 0.6 + 0.6 from the pad to the cathode by a second route. Hand: padp (0.3 || 1.2) + 0.2 + (1.0 || 1.0) = 0.94 ohm;
 * padn 0.4 + 0.5 = 0.9 ohm. Capacitors, Dn, D1 and the termination's rppd are left out of the sum.
-.subckt bovra_pad_path iovdd iovss vdd vss esd padp padn inp inn vcm
+.subckt bovra_slice iovdd iovss vdd vss esd padp padn inp inn vcm
 R1 padp padp__n1 0.3
 X1 padp__n1 esd__n1 dpantenna l=0.64u w=28.6u
 R2 esd__n1 esd__a 0.2
@@ -20,4 +20,4 @@ X7 padp vcm iovss rppd l=0.5u w=16.6u b=0
 R8 iovss iovss__s1 0.1
 C1 padp iovss 10f
 Rfloat0 net_1 0 1e15
-.ends bovra_pad_path
+.ends bovra_slice

@@ -1,0 +1,191 @@
+"""rc extraction of the slice array with its Dn diodes put back (make slice-rc).
+
+Magic's rc extraction stops with a segmentation fault on a flattened
+dantenna, so the array is extracted with resistance as a copy without its
+Dn strips (the dantenna's diffusion, contacts and marker; the pin metal that
+feeds them stays). The whole array is also extracted as capacitance alone,
+which Magic does with the dantenna, and its dantenna lines, with the sizes
+and nets read from the layout, are put back into the rc netlist on their
+nets' port nodes. signoff takes the result as the array's own extraction
+(`extracted`), matches it against the slice netlist and judges pad_path on it.
+"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from bovra.netlist import NetlistError, split_instance, subckt
+
+ROOT = Path(__file__).resolve().parents[1]
+ARRAY = "bovra_slice"
+COPY = "bovra_slice_nodn"
+RECOG_DIODE = (99, 31)
+REMOVED = [(1, 0), (6, 0), RECOG_DIODE]     # Activ, Cont and the diode marker
+NWELL = (31, 0)
+JOINED = '["iovss", "iovdd", "vdd", "vss", "esd"]'
+
+
+class SliceError(Exception):
+    pass
+
+
+# THE COPY WITHOUT DN
+
+def copy_without_dn(source, target, name):
+    """Writes the flattened array without its dantenna strips; returns their count."""
+    layout = db.Layout()
+    layout.read(str(source))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SliceError(f"{source}: expected one top cell, found {len(tops)}")
+    top = tops[0]
+    layout.flatten(top.cell_index(), -1, True)
+    marker = db.Region(top.shapes(layout.layer(*RECOG_DIODE))).merged()
+    nwell = db.Region(top.shapes(layout.layer(*NWELL)))
+    strips = marker.not_interacting(nwell)
+    for spec in REMOVED:
+        index = layout.layer(*spec)
+        kept = db.Region(top.shapes(index)) - strips
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+    top.name = name
+    layout.write(str(target))
+    return strips.count()
+
+
+def schematic_without_dn(text, array, name):
+    """The array's netlist without its dantenna lines; returns it and their count."""
+    out, count = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and "dantenna" in words:
+            count += 1
+            continue
+        if words[:2] in ([".subckt", array], [".ends", array]):
+            line = line.replace(array, name, 1)
+        out.append(line)
+    return "\n".join(out) + "\n", count
+
+
+# EXTRACTION
+
+def config(folder, gds, schematic):
+    return (
+        "# the slice array and its copy without Dn; written by bovra/slice_rc.py\n"
+        'kind = "analog"\n'
+        'kit = "ihp-sg13g2"\n'
+        "[library]\n"
+        f'cells = ["{COPY}", "{ARRAY}"]\n'
+        f"joined = {JOINED}\n"
+        "[[cell]]\n"
+        f'name = "{COPY}"\n'
+        f'layout = "{folder}/{COPY}.gds"\n'
+        f'schematic = "{folder}/{COPY}.spice"\n'
+        'parasitics = "rc"\n'
+        "[[cell]]\n"
+        f'name = "{ARRAY}"\n'
+        f'layout = "{gds}"\n'
+        f'schematic = "{schematic}"\n'
+        'parasitics = "c"\n'
+    )
+
+
+def extract(folder):
+    command = ["signoff", "extract", str(folder / "extract.toml"), COPY, ARRAY,
+               "--out", str(folder / "extract"), "--to", str(folder / "extracted")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SliceError(f"signoff extract exited with {result.returncode}; see {folder / 'extract.log'}")
+
+
+# DN PUT BACK
+
+def dn_lines(text, cell):
+    """The dantenna instances of a c extraction, as (nodes, parameters)."""
+    _, body = subckt(text, cell)
+    found = []
+    for line in body:
+        if line[0] not in "xX":
+            continue
+        _, nodes, model, params = split_instance(line)
+        if model != "dantenna":
+            continue
+        if len(nodes) != 2:
+            raise SliceError(f"a dantenna with {len(nodes)} nodes: {line}")
+        found.append((nodes, params))
+    return found
+
+
+def restore(rc_text, diodes):
+    """The rc netlist of the copy as the array's, with the diodes added as XDN1, XDN2 ..."""
+    ports, body = subckt(rc_text, COPY)
+    names = {line.split()[0].lower() for line in body}
+    added = []
+    for number, (nodes, params) in enumerate(diodes, 1):
+        name = f"XDN{number}"
+        if name.lower() in names:
+            raise SliceError(f"the rc netlist already has an instance {name}")
+        missing = [node for node in nodes if node not in ports]
+        if missing:
+            raise SliceError(f"Dn node {' '.join(missing)} is no port of the array")
+        added.append(f"{name} {' '.join(nodes)} dantenna {' '.join(params)}")
+    lines = [
+        f"* {ARRAY}: rc extraction without the Dn strips, with the Dn diodes put back on",
+        "* their port nodes from the array's c extraction; generated by bovra/slice_rc.py",
+        f".subckt {ARRAY} {' '.join(ports)}",
+        *body,
+        *added,
+        f".ends {ARRAY}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def build(gds, schematic, folder):
+    """Writes the copy, extracts it and the array, and returns the array's netlist."""
+    for path in (gds, schematic):
+        if not path.is_file():
+            raise SliceError(f"{path}: no such file (make arrays builds it)")
+    folder.mkdir(parents=True, exist_ok=True)
+    removed = copy_without_dn(gds, folder / f"{COPY}.gds", COPY)
+    copy_text, count = schematic_without_dn(schematic.read_text(), ARRAY, COPY)
+    if removed != count or not count:
+        raise SliceError(f"the layout has {removed} dantenna strips and the schematic {count}")
+    (folder / f"{COPY}.spice").write_text(copy_text)
+    (folder / "extract.toml").write_text(config(folder, gds.resolve(), schematic.resolve()))
+    extract(folder)
+    rc = folder / "extracted" / f"{COPY}.spice"
+    whole = folder / "extracted" / f"{ARRAY}.spice"
+    for path in (rc, whole):
+        if not path.is_file():
+            raise SliceError(f"{path}: signoff extract wrote no netlist")
+    diodes = dn_lines(whole.read_text(), ARRAY)
+    if len(diodes) != count:
+        raise SliceError(f"the c extraction has {len(diodes)} dantenna, the schematic {count}")
+    return restore(rc.read_text(), diodes)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("gds")
+    parser.add_argument("schematic")
+    parser.add_argument("--work", required=True, help="folder for the copy and the extractions")
+    parser.add_argument("-o", "--out", required=True)
+    args = parser.parse_args(arguments)
+    out = Path(args.out)
+    out.unlink(missing_ok=True)
+    try:
+        text = build(Path(args.gds), Path(args.schematic), Path(args.work).resolve())
+    except (SliceError, NetlistError, OSError) as error:
+        print(f"slice_rc: {error}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
