@@ -1,7 +1,13 @@
 Design review
 =============
 
-The plan had one review before any design work (findings DR-1 to DR-13) and a second one by reading the plan and the specification (cases R2-1 to R2-5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" names the cell or issue that will cover it.
+The plan had one review before any design work (findings DR-1 to DR-13), a second one by reading the plan and the specification (cases R2-1 to R2-5), and a third once the first release's cells were in (R3-1 to R3-5). Each row gives the failing case, its severity, the fix, and the test or run that covers it. "Not covered yet" names the cell or issue that will cover it.
+
+The runs named in the rows:
+
+- CI run: ``.ci/run`` on a clean clone of commit 2e14d5b under ``taskset -c 0,1`` with an empty HOME (2026-12-20), which runs the unit tests, ``make rails``, ``signoff run signoff/bovra.toml`` and ``signoff run signoff/ring.toml``.
+- Old-buffer LVS: ``signoff run --only lvs`` on a configuration naming the five-cell slice array bovra_slice, built with bovra_cml_buffer as it stood at commit ef67126 (2026-12-20).
+- ``make review``: the second review's stand-in decks (benches/review, 2026-12-20).
 
 First review
 ------------
@@ -29,17 +35,17 @@ First review
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_hbm reads 5.20 V at ss under ``signoff sim``, and its row stands on the pending list because signoff refuses a deck that does not use vdd. The slice array bovra_slice_pad (bovra_clamp_bus, bovra_pad_pair, bovra_termination) passes DRC and LVS in signoff/ring.toml.
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.20 V at ss) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/ring.toml in the CI run.
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice_pad passes LVS in signoff/ring.toml.
+     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice passes LVS in signoff/ring.toml, and ``make rails`` traces the rails across it too (CI run).
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious
      - esd as two 5 um tracks, a vcm track, the bias track carries a voltage and the mirror splits it.
-     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation), and DRC and LVS of the slice array bovra_slice_pad hold the esd, pad, shield and input tracks across three of our cells. The bias track and the mirror are not covered yet (bovra_cml_bias, bovra_bias_mirror).
+     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation). DRC and LVS of the slice array bovra_slice hold every track of the five built cells, the bias track from bovra_cml_bias through bovra_cml_buffer among them, and ``make rails`` traces each track from its first user to its last (CI run). The old-buffer LVS failed ("port bias lacks 1 npn13g2 base"), since that buffer started the bias track at its own stack; tests/test_railtrace.py holds a track that stops at a middle cell's edge, a short between two tracks, a floating shield piece and a missing GDS. The mirror is not covered yet (bovra_bias_mirror).
    * - DR-6
      - The antenna-diode models hide the pad junction capacitance above 1 GHz behind kilo-ohms of series resistance.
      - serious
@@ -64,7 +70,7 @@ First review
      - The pad ESD path crosses the rails on thin metal, about 0.8 V at 1.33 A that no clamp bench sees.
      - moderate
      - pad_path bench on an rc extraction with a resistance limit.
-     - benches/pad_path.py gives 0.90 and 0.91 ohm (limit 1.0) on an rc extraction of the slice array, where Dp is a short and the bus clamp's fingers are joined. signoff refuses the bench, since its own rc extraction stops on a flattened dantenna and a bench sees one cell's netlist, so the row stands on the pending list with a 'tool:' reason and tests/test_pad_path.py holds the figures to the row's limit.
+     - pad_path_resistance passes in the CI run: benches/pad_path.py gives 0.900 and 0.912 ohm for padp and padn (limit 1.0) on the slice array's rc netlist, where Dp is a short and the bus clamp's fingers are joined. Magic's rc extraction stops on a flattened dantenna, so the netlist is the project's own (``make slice-rc``: Magic's rc extraction of the array without its Dn strips, with the Dn diodes of its c extraction put back), which signoff's pex check matches against the slice netlist. tests/test_pad_path.py checks the method on a netlist worked by hand.
    * - DR-11
      - A MIM detector capacitor does not fit under the rails, and the termination's 0.12 pF does not decouple the centre tap.
      - moderate
@@ -79,12 +85,12 @@ First review
      - Rebuilt views overwrote the committed ones, and a failed corner left stale Liberty.
      - moderate
      - Build into build/ and compare; the characteriser fails and leaves no file on any failed run.
-     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). bovra/charlib.py writes build/liberty/bovra_CORNER.lib and [[rebuilt]] compares it with liberty/; it removes any earlier file first and exits non-zero leaving none when a run fails, does not converge or misses a measure (tests/test_charlib.py: a missing measure, a garbled one, an aborted run, an empty output, a missing netlist).
+     - The [[rebuilt]] entry compares lef/ with build/lef/, and the LEF writer leaves no file on a failure (tests/test_lef.py). bovra/charlib.py writes build/liberty/bovra_CORNER.lib and [[rebuilt]] compares it with liberty/; it removes any earlier file first and exits non-zero leaving none when a run fails, does not converge or misses a measure (tests/test_charlib.py: a missing measure, a garbled one, an aborted run, an empty output, a missing netlist). Every ngspice run has a folder of its own with its own copy of the kit's start-up file, since two runs in one folder once read a half-copied file under load; tests/test_charlib.py runs two workers on one corner. signoff's liberty and arcs checks re-simulate the committed Liberty at the four corners in the CI run, within 0.18 ps of every table point they take.
 
 Second review
 -------------
 
-Each case was run as one stand-in circuit at one corner with ``make review`` (benches/review, 2026-12-20). The blocks they touch are not built yet, so each rule is written into the part's description in the datasheet and the case stands on the pending list.
+Each case was run as one stand-in circuit at one corner with ``make review``. Where the block a case touches is not built yet, its rule is written into the part's description in the datasheet and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +126,44 @@ Each case was run as one stand-in circuit at one corner with ``make review`` (be
      - serious
      - Sample at the eye centre and compare every bit with the sent PRBS7 after a fixed latency; any wrong bit fails that rate; a dropped-pulse test case.
      - bovra/maxrate.py samples every bit of the second pass at the eye centre after the measured delay and fails a rate on any wrong bit; tests/test_maxrate.py holds a dropped pulse, an inverted output, an eye that never opens and eyes just past each limit.
+
+Third review
+------------
+
+The plan for the step after the first release's cells was read against the requirements, the locked rows and the built cells, and the second review's stand-in decks were run again (``make review``). None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 22 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The kit's ESD-diode model scales its series resistance by area alone, so one 2 kV diode drops about 12 V at 1.33 A; in the R2-1 stand-in with one 2 kV Dp the pad reached 15.4 V and the base-collector junction carried 63.8 mA.
+     - serious
+     - Scale the 2 kV subcircuit by junction perimeter and say it is pessimistic; run the same zaps on the kit's sg13g2_IOPadIn beside ours; size Dp, Dn, R_ESD and the secondary clamp together within pad_capacitance.
+     - Not covered yet: pad_zap and bovra_secondary_clamp (pending rows pad_zap_junctions and secondary_clamp_height).
+   * - R3-2
+     - The zap transient stops converging once an HBT base-collector junction carries about 50 mA, and the thermal node runs away with self-heating on.
+     - serious
+     - selft = 0 on every npn13G2 in the zap; a zap ends with a negative margin once an HBT junction passes its current limit; the stand-in shown to complete first.
+     - Not covered yet: pad_zap (pending row pad_zap_junctions).
+   * - R3-3
+     - Two stacked followers with collectors on iovdd put 1.65 to 1.98 V on the lower follower's Vce at every corner, and sources mirrored from the bias track keep 0.1 to 0.27 V of headroom.
+     - serious
+     - One follower a side, or the second follower's collector on the first one's emitter; sources biased apart where needed; a Vce and headroom budget before layout.
+     - Not covered yet: bovra_cml_to_cmos and its bench (pending rows cml_to_cmos_*).
+   * - R3-4
+     - bovra_filler_10 and bovra_corner have ports but no Verilog and no bench, so the logic check stops on them, and one fixed filler track set fits no place in the slice.
+     - serious
+     - A bench, a reason and a row for each; the filler's track set a generator parameter.
+     - Not covered yet: bovra_filler_10 and bovra_corner (pending rows filler_height and corner_size). The track trace stops on any cell outside the slice until it learns them.
+   * - R3-5
+     - CI took 1300 s on two cores with seven cells, the spec check 960 s of it, over the share planned for all benches.
+     - serious
+     - Bisect once in each corner and check every other step and amplitude with one PRBS7 at that rate; re-split the budget from measured items.
+     - The CI budget note holds the CI run's items on two cores. cml_buffer's bisection is not changed yet (the converter's issue).
+

@@ -1,6 +1,6 @@
 # Bovra datasheet
 
-Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` on 2026-12-20 on the extracted netlists, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
+Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 2e14d5b (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
 
 ## bovra_termination
 
@@ -33,7 +33,7 @@ During a positive pad zap, vcm follows the pad through one leg. In the second re
 
 ## bovra_clamp_lv
 
-The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp core's form and fingers, the detector's R and C, the order of the support block and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus come from it too.
+The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp core's form and fingers, the detector's R and C, the order of the support block and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus come from it too. The generator lands the strap from the driver on the core's gate bar, as near the cell's centre as the bar allows, and stops with a message naming the parameter wherever it cannot (a bar shorter than the strap, a strap that would cross the fingers or another support part, or come too near a line or tie). tests/test_clamp_layout.py draws the three cells and variants of them (the bus clamp with one and three blocks, the hv clamp with 20 fingers, a 30 um band form) and checks that the strap's Metal1 covers every gate contact of the core. Two limits of the column form are not handled yet and matter for the clamp study. With one block there is no tie column, and signoff's DRC of the one-block bus clamp (`signoff run --only lvs,drc` on that variant on 2026-12-20, whose LVS passed against a half-width schematic) reports LU.b at the keeper, more than 20 um from a substrate tie. The core's fit check also lets a core end within about 3.66 um of the right side, where its last strip's Metal2 would meet the source line.
 
 - Clamp device: sg13_lv_nmos, L 0.13 um, 120 fingers of 8.5 um (1020 um). The fingers lie along x in two bands, one under each clamped rail, with two columns to a band and one poly gate bar between them. Each source and drain row rises on its own via stack: in the lower band the sources go straight into the vss Metal3 rail and the drains through Metal3 islands into the vdd Metal4 rail, and the upper band the other way round. The islands are holes in the Metal3 rail that run along x, so the rail still carries current along the ring.
 - Detector: sixteen rppd segments, w 0.5 um and l 42 um, in a meander (about 350 kohm at tt), from vdd to det; five rows of sg13_hv_nmos gate, 4 fingers of 12 um by 2.5 um each (600 um2, 2.79 pF by hand), from det to vss. Both lie under the iovss and iovdd rails, as DR-11 asks.
@@ -87,11 +87,11 @@ At 30 um the core would hold 28 fingers (1456 um), and the schematic alone alrea
 | clamp_hv_esd i_drive_ma | 0.968 | 0.945 | 0.994 | 0.959 | reported only |
 | clamp_hv_power trigger_1ms_v | 0.099 | 0.069 | 0.110 | 0.075 | at most 0.3 |
 | clamp_hv_power trigger_10us_v | 0.174 | 0.145 | 0.184 | 0.138 | at most 0.3 |
-| clamp_hv_hbm v_peak_v | 4.33 | 4.99 | 3.76 | 4.35 | at most 6.0 (pending, see below) |
-| clamp_hv_hbm on_time_ns | 999 | 1006 | 995 | 1023 | at least 400 (pending, see below) |
+| clamp_hv_hbm v_peak_v | 4.33 | 5.00 | 3.79 | 4.36 | at most 6.0 |
+| clamp_hv_hbm on_time_ns | 999 | 1006 | 995 | 1023 | at least 400 |
 | clamp_hv_leak i_leak_na | 0.111 | 10.5 | 0.013 | 217 | 5, 200, 5, 500 |
 
-The cell is 40 um wide, 7200 um2, and meets the stretch row. The extracted wiring is 1017 fF. signoff judges every row but the two of clamp_hv_hbm, which it refuses because that deck does not use the corner's vdd: the zap runs on the unpowered 3.3 V domain and the locked rows give no reason that says so. The clamp_hv_hbm figures above are from `signoff sim signoff/bovra.toml clamp_hv_hbm` at each corner on the same rc extraction, and tests/test_clamp_hbm.py holds the deck to both rows on the schematic at ss; the two rows stay on the pending list with a 'tool:' reason. On this deck the on-time threshold is one finger's saturation threshold with vddio on the drain.
+The cell is 40 um wide, 7200 um2, and meets the stretch row. The extracted wiring is 1017 fF. The clamp_hv_hbm deck uses no vdd, since the zap meets an unpowered part, and its two rows carry the specification's reason that says so. On this deck the on-time threshold is one finger's saturation threshold with vddio on the drain.
 
 Hand checks, in tests/test_clamp_hand.py on the schematic as for the lv clamp: the detector's time constant is 0.95 us at tt against the same 0.97 us by hand, and clamp_hv_leak gives 217.6 nA at ffhot against 215.6 nA from 2080 um times one 52 um finger's 0.104 nA/um. tests/test_clamp_esd.py compares the ammeter figures of clamp_hv_esd with the model's drain currents at tt (within 2%).
 
@@ -111,10 +111,11 @@ The ties first joined all three iovss pieces inside the cell. The rc extraction 
 | clamp_bus_esd i_clamp_ma | 378.1 | 348.0 | 398.5 | 373.6 | at least 100 |
 | clamp_bus_esd i_drive_ma | 0.993 | 0.967 | 1.020 | 0.980 | reported only |
 | clamp_bus_power trigger_10us_v | 0.180 | 0.150 | 0.190 | 0.139 | at most 0.3 |
-| clamp_bus_hbm v_peak_v | 4.49 | 5.20 | 3.93 | 4.48 | at most 6.0 (pending, see below) |
+| clamp_bus_hbm v_peak_v | 4.49 | 5.20 | 3.93 | 4.48 | at most 6.0 |
+| clamp_bus_hbm on_time_ns | 1001 | 1009 | 996 | 1024 | at least 400 |
 | clamp_bus_leak i_leak_na | | | | 246 | at most 500, at ffhot |
 
-The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1 of an extracted bovra_pad_pair, whose pads sit at 0 V; the power-up figures in the table are from `signoff sim` with that deck (before, a kit dpantenna of D1's planned size stood in, and the figures differed by under 2 mV). The clamp_bus_esd and clamp_bus_hbm figures are from `signoff sim` after the cut blocks. clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_overshoot is refused by signoff for the same reason as the hv clamp's HBM rows and stands on the pending list with a 'tool:' reason; its figures above are from `signoff sim` on the rc extraction, and tests/test_clamp_hbm.py stands in on the schematic.
+The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1 of an extracted bovra_pad_pair, whose pads sit at 0 V; the power-up figures in the table are from that deck (before, a kit dpantenna of D1's planned size stood in, and the figures differed by under 2 mV). clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_hbm runs with nothing powered, as clamp_hv_hbm does, and its rows carry the same reason.
 
 ## bovra_pad_pair
 
@@ -141,17 +142,17 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 | pad_cap c_pad_ff, padp / padn | 136.1 / 126.4 | 139.2 / 129.5 | 134.2 / 124.5 | 138.9 / 129.1 | at most 150 |
 | pad_leak i_leak_na, both pads | 0.277 | 1.45 | 0.055 | 2.07 | at most 50 |
 | pad_esd_size perimeter_um | 58.48 | 58.48 | 58.48 | 58.48 | at least 58 |
-| pad_path r_path_ohm, padp / padn | 0.90 / 0.91, one extraction | | | | at most 1.0 (pending, see below) |
+| pad_path r_path_ohm, padp / padn | 0.900 / 0.912, one extraction | | | | at most 1.0 |
 
 The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 80.0 fF on padp and 70.2 fF on padn (padp's track is 80 um longer), 18.9 fF and 6.6 fF on inp and inn, and 2719 fF on the whole cell, most of it on esd.
 
 Bench conditions. pad_cap puts a 1 V AC source on each pad in turn at the operating common mode, vddio - 0.65 V as in the termination bench, holds the other pad and both protected nodes there and esd at vddio - 0.7 V, and takes the capacitance from the current at 10 MHz, where the antenna models' series resistance does not yet hide the junctions (DR-6); each pad carries the bond-pad model. pad_leak holds both pads and protected nodes at the common mode and leaves esd to D1 and an extracted bovra_clamp_bus, as in the slice (esd settles at 2.84 V at tt); the figure is the magnitude of each pad source's current. pad_esd_size places the cell and benches/pad_esd_size.py reads its extracted netlist: the least 2 (w + l) of any dantenna or dpantenna with a terminal on a pad.
 
-pad_path: benches/pad_path.py extracts bovra_slice_pad with resistance, counts each Dp as a short, joins the esd terminals of the bus clamp's fingers, and drives 1 A into each pad's port. signoff's own rc extraction stops with a segmentation fault on a flattened dantenna: seen on the pad pair alone and on the slice array under `signoff run`, and, with the extraction script that signoff writes run by hand, on one bare dantenna PCell, flattened, while a flattened dpantenna extracts. So the script extracts, through `signoff extract`, a copy of the array without its Dn strips, which lie on no path from a pad through Dp to the bus. signoff refuses the bench, which does not read the cell's own netlist, so the row stands on the pending list with a 'tool:' reason and tests/test_pad_path.py holds both figures to its limit; the figures above are from that test's run. In runs of the script while the layout was drawn, splitting the plates' cut arrays into blocks of 5 um, in this cell and in bovra_clamp_bus, took padp's figure from 1.32 to 0.90 ohm: with one array along a whole plate, the extraction joined the plate to the track at a single point.
+pad_path: benches/pad_path.py reads the rc netlist of the slice array bovra_slice, counts each Dp as a short, joins the esd terminals of the bus clamp's fingers, and drives 1 A into each pad's port. Magic's rc extraction stops with a segmentation fault on a flattened dantenna (seen on the pad pair alone, on the slice array, and on one bare dantenna PCell, flattened, while a flattened dpantenna extracts), so the array's rc netlist is the project's own: `make slice-rc` (bovra/slice_rc.py) extracts with resistance, through `signoff extract`, a copy of the array without its Dn strips, which lie on no path from a pad through Dp to the bus, and puts back the two Dn diodes that Magic's c extraction of the whole array finds, on their port nodes (iovss and padp or padn). signoff takes that netlist as the array's own extraction (`extracted`), matches it against the slice netlist in its pex check, and runs pad_path on it. The resistance is nominal, so the figure is the same at every corner. tests/test_pad_path.py checks the method on a netlist worked by hand (0.94 and 0.90 ohm). In runs of the method while the layout was drawn, splitting the plates' cut arrays into blocks of 5 um, in this cell and in bovra_clamp_bus, took padp's figure from 1.32 to 0.90 ohm: with one array along a whole plate, the extraction joined the plate to the track at a single point.
 
 The bond-pad model. The kit's bond-pad model (sg13g2_bondpad.lib) is an empty placeholder: a subcircuit with parameters and no element, which adds 0 fF (DR-7). models/bovra_bondpad.lib is the project's own: the kit's bondpad PCell drawn by layout/bondpad.rb as a 70 um square of TopMetal2 with no stack, extracted by klayout-pex's 2.5D engine, 24.57 fF to the substrate, at every corner. `make bondpad` redraws and re-extracts it and compares it with the committed file; it needs klayout-pex (Python 3.12) and is not part of CI. The same square stacked from Metal3 to TopMetal2 extracts 100.1 fF, which would take each pad well past 150 fF, so assembly must use a TopMetal2 pad.
 
-Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net and each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias give 133.9 fF and 124.1 fF, against 136.1 fF and 126.4 fF from the bench (Dp and Dn together 29.3 fF). tests/test_pad_path.py checks the pad_path method on a netlist worked by hand (0.94 and 0.90 ohm); it checks the method, not Magic's extraction.
+Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net and each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias give 133.9 fF and 124.1 fF, against 136.1 fF and 126.4 fF from the bench (Dp and Dn together 29.3 fF).
 
 The planted fault pad_diode_wrong_rail ties each Dp's cathode to iovss in layout and schematic. In a patched copy LVS still matched and `signoff sim` read 259 uA on pad_leak at tt, and signoff's faults check finds spec:pad_leakage failing.
 
@@ -187,7 +188,7 @@ The HBT CML input buffer, from inp and inn to outp and outn (outp follows inp), 
 
 - Pair: two npn13G2 of two emitters each, bases on inp and inn, collectors to 160 ohm rppd loads (w 2 um, l 0.96 um) from iovdd.
 - Tail: two npn13G2 of four emitters each on the bias track, eight emitters against the bias cell's one, over an rppd emitter resistor (w 4 um, l 8.2 um) an eighth of the bias cell's, so the tail carries eight times its reference: 2.0 mA at tt.
-- Layout: the pair under the upper iovss rail piece, the loads below it, the tail pair and its resistor under the lower iovdd piece, a substrate tie into the middle iovss piece. Metal2 lanes rise from the devices to a stack on each track; the bias, outp and outn tracks start at their stacks.
+- Layout: the pair under the upper iovss rail piece, the loads below it, the tail pair and its resistor under the lower iovdd piece, a substrate tie into the middle iovss piece. Metal2 lanes rise from the devices to a stack on each track. The outp and outn tracks start at their stacks; the bias track runs from edge to edge, since the converter after the buffer uses it too. The shield track is tied down a Metal2 column into the upper iovss rail piece, because no other cell on its piece of the shield ties it.
 - Verilog model verilog/bovra_cml_buffer.v, generated with its delays: outp = inp, outn = inn. The logic check drives the pair as a complement (legal inp ^ inn) at vddio - 0.7 and vddio - 0.5 (200 mV peak to peak differential about vcm), reads each output against vddio - 0.2 and vddio - 0.1, and has bovra_cml_bias in its fixture for the bias track; it passes at all four corners.
 
 | figure | tt | ss | ff | ffhot | limit |
@@ -198,15 +199,17 @@ The HBT CML input buffer, from inp and inn to outp and outn (outp follows inp), 
 | cml_buffer max_rate_gbps | 72 | 67 | 77 | 77 | at least 25 (stretch 32) |
 | cml_buffer soa_margin_v | 0.108 | 0.173 | 0.059 | 0.059 | at least 0 |
 
-Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own (R2-3), from `signoff sim signoff/bovra.toml cml_buffer` at each corner on the extractions of both cells. At the corners alone the figures were 632, 486, 785 and 655 mV of swing, 8.93, 9.65, 8.38 and 8.60 ps, 2.00, 1.61, 2.46 and 2.52 mA, and 74, 70, 79 and 77 Gb/s. The lowest rate, 67 Gb/s, is ss process with iovdd at 3.6 V; the lowest swing, 486 mV, is ss itself; the least SOA margin is ff process at 125 C (and ffhot at -40 C), the pair device on inn at 1.541 V of Vce.
+Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own (R2-3), on the extractions of both cells; the CI run gave the same figures as `signoff sim signoff/bovra.toml cml_buffer` did before the bias track ran from edge to edge and the shield was tied. At the corners alone, in that `signoff sim`, the figures were 632, 486, 785 and 655 mV of swing, 8.93, 9.65, 8.38 and 8.60 ps, 2.00, 1.61, 2.46 and 2.52 mA, and 74, 70, 79 and 77 Gb/s. The lowest rate, 67 Gb/s, is ss process with iovdd at 3.6 V; the lowest swing, 486 mV, is ss itself; the least SOA margin is ff process at 125 C (and ffhot at -40 C), the pair device on inn at 1.541 V of Vce.
 
-The cell is 20 um wide, 3600 um2; the extracted wiring is 205 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT.
+The cell is 20 um wide, 3600 um2; the extracted wiring is 210 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT. With the bias track from edge to edge and the shield tied, the bench figures came out as before to the digits given.
 
 Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s, by bisection, at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py at 200 mV; the 1200 mV input is then run at that rate and searched below it only if it fails there (it passed at every corner and step), so the figure is the lower of the two. The eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs and a 1200 mV square wave. Each corner and step is about twelve transients; a corner took 1.6 to 3.6 minutes here, unpinned. The operating points go straight into gmin stepping (ngspice's noopiter), since the first plain Newton step met a singular matrix at some steps and the log check fails any run that shows one.
 
 Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics, with the bench at the corner alone: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against ngspice's own max measures of each HBT's Vce and Vbe on the 1200 mV square wave (within 0.01 V; a DC sweep of the input gives about 0.15 V more margin, as the square wave's 10 ps edges overshoot), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
 
-Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 20% to 80%, the library's slew thresholds) by three loads (5, 20 and 50 fF on each output), one ngspice thread a run and two runs side by side: delays from the input pair's crossing to the output pair's crossing in the sense each output pin moves, and transitions as 20% to 80% of each pin's own swing, driven by complementary straight ramps between vddio - 0.7 and vddio - 0.5 V. It writes build/liberty/bovra_CORNER.lib, compared with liberty/ by [[rebuilt]], in 42 s for the four corners here. signoff's liberty and arcs checks do not run on it: they read Liberty through the corners, which the locked limits define without a lib, so they report N/A. tests/test_charlib.py reads each file in OpenSTA with no warning and measures the typical corner's middle point again where the two output pins cross, within 2% of the table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point: 8.64 ps rising and 5.80 ps falling from inp to outp at tt, against 8.93 ps for the slower edge in cml_buffer at tt alone, which drives the inputs from 50 ohm.
+Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 20% to 80%, the library's slew thresholds) by three loads (5, 20 and 50 fF on each output). Each grid point is one ngspice run of two transients, each from the operating point with one edge of the complementary input ramps between vddio - 0.7 and vddio - 0.5 V, first inp rising and then inp falling. Each arc is timed pin by pin, as Liberty reads it: the delay from the related input pin's mid level to the output pin's 50% point, and the transition from 20% to 80%, both of the output pin's settled swing (its levels at the start of the two edges). Each run has a folder of its own under build/liberty/runs/CORNER with its own copy of the kit's start-up file, and two run side by side, one ngspice thread each. The library's voltage is the corner's vdd, with iovdd and iovss in its voltage map, as in the kit's sg13g2_io, and the LEF gives inp and inn as inputs and outp and outn as outputs. The files are written to build/liberty/bovra_CORNER.lib and compared with liberty/ by [[rebuilt]].
+
+signoff's liberty and arcs checks read the committed files through the corners' `lib` in signoff/bovra.toml and pass at all four corners. Every delay and slew table, at its grid point and at its bends, lies within 0.18 ps (1.1%) of signoff's own ngspice runs, against the 5% or 2 ps allowed. Before this, the characteriser ran the second edge 400 ps after the first and timed the crossing of the output pair. That edge started before the HBTs' self-heating had settled, and in a `signoff run --only liberty,arcs` on those files the rising delay from inn to outn at ss read 11.32 ps in the table against 13.29 ps from rest (1.97 ps of the 2 ps allowed). tests/test_charlib.py reads each file in OpenSTA with no warning, and takes the typical corner's middle point again in Python from the written waveforms of both edges, within 2% of each delay table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point.
 
 ## Rules for parts not built yet
 

@@ -38,7 +38,15 @@ The first and last 2 um of a cell hold nothing but the rail metal and the tracks
 
 The tracks are 2 um wide with 2 um spaces, exactly TM2.a and TM2.b. The two esd tracks are 5.0 um wide each, so TM2.bR (lines wider than 5.0 um) does not apply to them or to the 5.0 um iovss rail below.
 
-`BovraRing.tracks_of` gives the tracks of a cell from the slice order. esd runs through every slice cell, a signal track runs only between its first and last user, and the shield exists wherever the input pair meets the pad or output pair (bovra_pad_pair, bovra_termination, bovra_cml_buffer).
+The track table (slice order, y spans, nets, the first and last user of each signal track, and the tracks of cells outside the slice) is kept in layout/tracks.json, which ring.rb and bovra/railtrace.py both read. `BovraRing.tracks_of` gives the tracks of a cell from the slice order. esd runs through every slice cell, a signal track runs only between its first and last user, and the shield exists wherever the input pair meets the pad or output pair (bovra_pad_pair, bovra_termination, bovra_cml_buffer). Only a track's first and last user start or end it at their own stacks. A cell between them carries it from edge to edge, as bovra_cml_buffer does with the bias track on its way to the converter.
+
+The shield is tied to iovss in bovra_termination (for the piece over the pad pair and the termination) and in bovra_cml_buffer (for its own piece), since a floating shield would only couple the two signal groups.
+
+## Slice array
+
+bovra_slice abuts every built cell in slice order (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_cml_bias, bovra_cml_buffer). layout/slice_array.rb builds it with a netlist that joins the cells' schematics by port name, never taken from the layout, so each track is one net there and a track that stops at a cell edge fails LVS. Before the buffer carried the bias track from its left edge, LVS of this array in signoff reported "port bias lacks 1 npn13g2 base" with an unmatched layout net at the buffer's tail.
+
+`make rails` traces every own track across the slice array as well as the rails. Each cell on a track's run is probed on TopMetal2 0.5 um inside both edges, except the first user's left edge and the last user's right edge. A run whose first or last user is not in the array must reach that end of the array. All probes of a track must be one net, no track may share a net with a track or rail of another net, and every piece of the shield must join an iovss rail. A cell that is not a slice cell stops the trace, so the trace must learn the filler and the bias mirror when they join the array.
 
 ## Reaching a track
 
@@ -46,4 +54,4 @@ A track reaches a device through a via stack down to Metal2. Its landings cut ho
 
 ## Track table confirmation
 
-The track table is kept as the plan gives it; no track was moved. DRC passed on both edge arrays of bovra_termination (bovra_edge_termination_r0 and _my, the cell between two sg13g2_Filler200, at R0 and mirrored) in `signoff run signoff/ring.toml` on 2026-12-20. Those arrays hold the esd, vcm, padp, padn, shield, inp and inn tracks, so the outp and outn positions (the same y as padp and padn) are covered too. The bias track is in no drawn cell yet, and its DRC confirmation comes with the first cell that carries it.
+The track table is kept as the plan gives it; no track was moved. DRC passed on both edge arrays of bovra_termination (bovra_edge_termination_r0 and _my, the cell between two sg13g2_Filler200, at R0 and mirrored) in `signoff run signoff/ring.toml` on 2026-12-20. Those arrays hold the esd, vcm, padp, padn, shield, inp and inn tracks, so the outp and outn positions (the same y as padp and padn) are covered too. The bias track is confirmed by DRC of the edge arrays of bovra_cml_bias and bovra_cml_buffer and of the slice array.
