@@ -19,7 +19,7 @@ The project needs the installed `signoff` command, which is its sign-off. Only a
 
 | folder | holds |
 |---|---|
-| layout/ | KLayout Ruby macros: ring.rb (rails, tracks, via stacks) with the track table tracks.json, clamp.rb (the rail clamp generator), one macro a cell, edge_array.rb and slice_array.rb (arrays for signoff/ring.toml), bondpad.rb (the kit's bond pad, for its model) |
+| layout/ | KLayout Ruby macros: ring.rb (rails, tracks, via stacks) with the track table tracks.json, clamp.rb (the rail clamp generator), one macro a cell, edge_array.rb (edge arrays for signoff/ring.toml) and slice_array.rb (the slice array, signed off in signoff/bovra.toml), bondpad.rb (the kit's bond pad, for its model) |
 | schematic/ | hand-written SPICE netlists, one a cell |
 | benches/ | ngspice benches that signoff runs; clamp_esd.py, which runs the clamps' ESD ramp with ammeters on the devices; pad_esd_size.py, which reads the pad diodes' perimeter from the extracted netlist; pad_path.py, the pad-to-bus-clamp resistance on the slice array's rc netlist; cml_buffer.py, the CML buffer's swing, delay, current, maximum rate and SOA; benches/review holds the second review's stand-in decks (`make review`) |
 | bovra/ | Python drivers: the LEF writer and OpenROAD reading check (lef.py), the rail and track trace (railtrace.py), the slice array's rc netlist with its Dn diodes put back (slice_rc.py, `make slice-rc`), small ngspice decks at the specification's corners (spice.py), netlist reading (netlist.py), the safe-operating-area check (soa.py), the maximum-rate method (maxrate.py), the Liberty characteriser (charlib.py) and the Verilog delays (verilog_delays.py), the kit supply pads' leakage (kitleak.py, `make compare`), the bond-pad model from klayout-pex (bondpad.py, `make bondpad`) |
