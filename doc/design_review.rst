@@ -5,7 +5,7 @@ The plan had one review before any design work (findings DR-1 to DR-13), a secon
 
 The runs named in the rows:
 
-- CI run: ``.ci/run`` on a clean clone of commit 2e14d5b under ``taskset -c 0,1`` with an empty HOME (2026-12-20), which runs the unit tests, ``make rails``, ``signoff run signoff/bovra.toml`` and ``signoff run signoff/ring.toml``.
+- CI run: ``.ci/run`` on a clean clone of commit 99bb8ea under ``taskset -c 0,1`` with an empty HOME (2026-12-20), which runs the unit tests, ``make rails``, ``signoff run signoff/bovra.toml`` and ``signoff run signoff/ring.toml``.
 - Old-buffer LVS: ``signoff run --only lvs`` on a configuration naming the five-cell slice array bovra_slice, built with bovra_cml_buffer as it stood at commit ef67126 (2026-12-20).
 - ``make review``: the second review's stand-in decks (benches/review, 2026-12-20).
 
@@ -35,12 +35,12 @@ First review
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.20 V at ss) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/ring.toml in the CI run.
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.20 V at ss) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/bovra.toml in the CI run.
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice passes LVS in signoff/ring.toml, and ``make rails`` traces the rails across it too (CI run).
+     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice passes LVS in signoff/bovra.toml, and ``make rails`` traces the rails across it too (CI run).
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious

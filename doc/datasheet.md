@@ -1,6 +1,6 @@
 # Bovra datasheet
 
-Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 2e14d5b (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
+Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 99bb8ea (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
 
 ## bovra_termination
 
