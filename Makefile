@@ -14,7 +14,8 @@ PYTHON ?= python3
 # folder, so each KLayout run gets its own and parallel runs do not race.
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
 
-CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair bovra_cml_bias bovra_cml_buffer
+CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair bovra_secondary_clamp bovra_cml_bias \
+  bovra_cml_buffer
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 
@@ -23,12 +24,13 @@ LEF := $(CELLS:%=build/lef/%.lef)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 # slice arrays of our own cells, in slice order
 SLICES := bovra_slice
-SLICE_CELLS_bovra_slice := bovra_clamp_bus bovra_pad_pair bovra_termination bovra_cml_bias bovra_cml_buffer
+SLICE_CELLS_bovra_slice := bovra_clamp_bus bovra_pad_pair bovra_termination bovra_secondary_clamp bovra_cml_bias \
+  bovra_cml_buffer
 SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
 SLICE_RC := build/slice_rc/bovra_slice.spice
 
-.PHONY: all layout lef arrays slice-rc liberty verilog test unit rails signoff review compare bondpad clean
+.PHONY: all layout lef arrays slice-rc liberty verilog test unit rails signoff review compare kitzap bondpad clean
 .DELETE_ON_ERROR:
 
 all: layout lef arrays slice-rc liberty verilog
@@ -135,6 +137,11 @@ review:
 # the kit's IOPadIOVdd and IOPadVdd under the clamps' leakage benches; not a gate
 compare:
 	$(PYTHON) -m bovra.kitleak --folder build/kitleak
+
+# pad_zap's zaps on two of the kit's sg13g2_IOPadIn beside its IOPadIOVdd, at
+# tt, for the datasheet; not a gate (about 5 minutes)
+kitzap:
+	$(PYTHON) benches/pad_zap.py --kit --corner tt --folder build/kitzap
 
 # THE BOND-PAD MODEL
 # the kit's bondpad PCell extracted by klayout-pex (Python 3.12 or later),

@@ -51,9 +51,16 @@ D1_Y = 68.0
 D1_FRAME = 3.0                   # ring Metal1 grown outwards, under the strips
 
 # R_ESD
+# Two rppd segments in series. The first stands left of the column, below
+# the track stack, with the pad's node on its lower head. The second stands
+# over the column above the stack, with the input on its upper head. Their
+# inner heads overlap in x and are joined on Metal1.
 R_W = 10.0
-R_L = 3.6
-R_GAP = 2.7                      # track stack centre to the body's lower end
+R_L = 5.4
+R_GAP = 2.7                      # track stack centre to the second body's lower end
+R_SPACE = 0.6                    # first segment to the column
+R_HEAD = 0.43                    # PCell poly past each end of the body
+R_HEAD_GAP = 0.8                 # poly between the inner heads, so implants and blocks keep apart
 
 # ESD PLATE
 # Metal1 and Metal2 strips from the diodes up to the plate under the esd
@@ -222,14 +229,20 @@ PADS.each do |pad|
   # SIGNAL COLUMN
   track_y = B::TRACKS.fetch(pad[:net])[0].sum / 2
   input_y = B::TRACKS.fetch(pad[:input])[0].sum / 2
-  r_y0 = track_y + R_GAP
-  rect(layout, top, "Metal1", col_x0, 0, col_x1, r_y0 - 0.13)
+  rect(layout, top, "Metal1", col_x0, 0, col_x1, track_y)
   holes << B.holes_for(B.via_stack(layout, top, col_x0, col_x1, track_y, "Metal1", "TopMetal2"))
 
-  # R_ESD: one rppd, the pad's node on its lower head, the input on its upper
-  r_x0, r_x1 = span(pad, COLUMN[1] - R_W, COLUMN[1])
+  # R_ESD
   resistor = B.device(layout, "rppd", { "w" => "#{R_W}u", "l" => "#{R_L}u" })
+  r_y0 = track_y + R_GAP
+  r_x0, r_x1 = span(pad, COLUMN[1] - R_W, COLUMN[1])
+  first_y0 = r_y0 - R_HEAD_GAP - 2 * R_HEAD - R_L
+  first_x0, first_x1 = span(pad, COLUMN[0] - R_SPACE - R_W, COLUMN[0] - R_SPACE)
+  B.place(top, resistor, first_x0, first_y0)
   B.place(top, resistor, r_x0, r_y0)
+  rect(layout, top, "Metal1", first_x0 + 0.02, first_y0 - 0.43, col_x1, first_y0 - 0.13)
+  rect(layout, top, "Metal1", first_x0 + 0.02, first_y0 + R_L + 0.13, first_x1 - 0.02, first_y0 + R_L + 0.43)
+  rect(layout, top, "Metal1", r_x0 + 0.02, first_y0 + R_L + 0.13, first_x1 - 0.02, r_y0 - 0.13)
   rect(layout, top, "Metal1", r_x0 + 0.02, r_y0 - 0.43, r_x1 - 0.02, r_y0 - 0.13)
   rect(layout, top, "Metal1", col_x0, r_y0 + R_L + 0.13, col_x1, input_y + 0.4)
   holes << B.holes_for(B.via_stack(layout, top, col_x0, col_x1, input_y, "Metal1", "TopMetal2"))

@@ -370,7 +370,8 @@ WIDTHS = {
     "bovra_cml_buffer": 20.0,
     "bovra_cml_to_cmos": 30.0,
 }
-BUILT = ("bovra_clamp_bus", "bovra_pad_pair", "bovra_termination", "bovra_cml_bias", "bovra_cml_buffer")
+BUILT = ("bovra_clamp_bus", "bovra_pad_pair", "bovra_termination", "bovra_secondary_clamp", "bovra_cml_bias",
+         "bovra_cml_buffer")
 SLICE = tuple(WIDTHS)
 BIAS = "bias TopMetal2 152.500-154.500"
 VCM = "vcm TopMetal2 148.500-150.500"
