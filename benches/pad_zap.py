@@ -76,7 +76,10 @@ def run_zap(flat, includes, extra, protected, one, folder, temp):
     rows = zap.margins(flat, voltages, currents, temp)
     end = voltages["time"][-1]
     pad, node = one[1], protected[one[1]]
-    peak = lambda vector: max(zap.column(voltages, f"v({vector})", name), key=abs)  # noqa: E731
+
+    def peak(node):
+        return max(zap.column(voltages, f"v({node})", name), key=abs)
+
     return {
         "rows": rows,
         "ended_ns": end * 1e9,
@@ -139,7 +142,8 @@ def main(arguments=None):
             if not str(path) or not path.is_file():
                 raise zap.ZapError(f"{path}: no such file")
         flat, extra, protected = build(netlist.read_text())
-        includes = [header, BONDPAD]
+        # signoff's header already holds the bond-pad model, from [spice]
+        includes = [header] + ([] if "bovra_bondpad" in header.read_text() else [BONDPAD])
         results = measure(flat, includes, extra, protected, folder, temp)
     except (zap.ZapError, NetlistError, RuntimeError) as error:
         print(f"pad_zap: {error}", file=sys.stderr)

@@ -21,7 +21,6 @@ from bovra.netlist import split_instance, subckt, value
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "bovra_pad_pair"
-GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 
 
 def card(name):
@@ -40,14 +39,20 @@ def junction(name, size, reverse):
     return cj * size / (1 + reverse / vj) ** m * 1e15
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    assert GDS.is_file(), f"{GDS} is not built (make layout)"
-    folder = tmp_path_factory.mktemp("pad_cap")
-    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", CELL, "--out", str(folder / "x"),
+def extract(factory, cell):
+    """A folder and the cell's netlist from `signoff extract`."""
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is not built (make layout)"
+    folder = factory.mktemp(cell)
+    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", cell, "--out", str(folder / "x"),
                              "--to", str(folder / "ex")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return folder, folder / "ex" / f"{CELL}.spice"
+    return folder, folder / "ex" / f"{cell}.spice"
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    return extract(tmp_path_factory, CELL)
 
 
 def hand(netlist, pad, vddio):

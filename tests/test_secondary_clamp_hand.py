@@ -11,28 +11,20 @@ and sidewall coefficients, as the pad capacitance check takes them.
 """
 
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from bovra import spice as kit
 from bovra.netlist import split_instance, subckt, value
-from tests.test_pad_cap_hand import junction
+from tests.test_pad_cap_hand import extract, junction
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "bovra_secondary_clamp"
-GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    assert GDS.is_file(), f"{GDS} is not built (make layout)"
-    folder = tmp_path_factory.mktemp("secondary_clamp")
-    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", CELL, "--out", str(folder / "x"),
-                             "--to", str(folder / "ex")], cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return folder, folder / "ex" / f"{CELL}.spice"
+    return extract(tmp_path_factory, CELL)
 
 
 def strip(model, params, reverse):

@@ -223,3 +223,42 @@ def test_empty_waveform_fails():
         zap.read_table("")
     with pytest.raises(zap.ZapError):
         zap.read_table("time v(a)\n")
+
+
+# THE BENCH'S INPUTS
+
+def bench():
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import pad_zap
+    return pad_zap
+
+
+def test_bench_without_its_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench().main([]) == 1
+
+
+def signoff_env(monkeypatch, folder, netlist=None):
+    (folder / "header.spice").write_text("* header\n")
+    if netlist:
+        (folder / "cells.spice").write_text(netlist)
+    for key, value in (("DIR", folder), ("HEADER", folder / "header.spice"), ("NETLIST", folder / "cells.spice"),
+                       ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path)
+    assert bench().main([]) == 1
+
+
+def test_bench_without_every_cell_fails(monkeypatch, tmp_path):
+    signoff_env(monkeypatch, tmp_path, (CASES / "cell.spice").read_text())
+    assert bench().main([]) == 1
+
+
+def test_bench_with_a_garbled_temperature_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert bench().main([]) == 1

@@ -95,9 +95,10 @@ rhbt hbt 0 1
 set num_threads = 1
 option noinit
 * design points: upper return, R_ESD segment length, pad diode size and
-* secondary diode sizes; point 3 is the cell as drawn, and point 6 the
-* same with no stop, to show that every zap runs its 300 ns
-foreach point 1 2 3 4 5 6
+* secondary diode sizes; point 3 is the cell as drawn, point 6 the same
+* with no stop, to show that every zap runs its 300 ns, and point 7 the
+* same with R_ESD at about 200 ohm
+foreach point 1 2 3 4 5 6 7
   alterparam mdp = 1.0069
   alterparam mup = 0.301
   alterparam mlo = 0.125
@@ -117,6 +118,9 @@ foreach point 1 2 3 4 5 6
   end
   if $point = 6
     alterparam ilim = 1
+  end
+  if $point = 7
+    alterparam lresd = 3.6
   end
   if $point = 5
     alterparam mup = 0.504
