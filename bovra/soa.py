@@ -43,21 +43,17 @@ class SoaError(Exception):
     pass
 
 
-def read_waves(text):
-    """Node voltages from a wrdata file: {node: [volts at each time point]}."""
+def read_table(text):
+    """Every vector of a wrdata file: {name, lower case: [values]}, with time."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise SoaError("the waveform file is empty")
-    header = lines[0]
-    if not header or header[0].lower() != "time":
+    header = [name.lower() for name in lines[0]]
+    if not header or header[0] != "time":
         raise SoaError("the waveform file has no header (set wr_singlescale and wr_vecnames)")
-    names = []
-    for name in header[1:]:
-        low = name.lower()
-        if not (low.startswith("v(") and low.endswith(")")):
-            raise SoaError(f"the waveform {name} is not a node voltage")
-        names.append(low[2:-1])
-    waves = {name: [] for name in names}
+    if len(header) < 2:
+        raise SoaError("the waveform file holds no vector")
+    table = {name: [] for name in header}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(header):
             raise SoaError(f"line {number} of the waveform file has {len(row)} columns, not {len(header)}")
@@ -67,10 +63,23 @@ def read_waves(text):
             raise SoaError(f"line {number} of the waveform file is not numbers") from None
         if any(math.isnan(v) or math.isinf(v) for v in values):
             raise SoaError(f"line {number} of the waveform file holds a value that is not finite")
-        for name, value in zip(names, values[1:]):
-            waves[name].append(value)
+        for name, value in zip(header, values):
+            table[name].append(value)
     if len(lines) < 2:
         raise SoaError("the waveform file holds no time point")
+    return table
+
+
+def read_waves(text):
+    """Node voltages from a wrdata file: {node: [volts at each time point]}."""
+    table = read_table(text)
+    waves = {}
+    for name, values in table.items():
+        if name == "time":
+            continue
+        if not (name.startswith("v(") and name.endswith(")")):
+            raise SoaError(f"the waveform {name} is not a node voltage")
+        waves[name[2:-1]] = values
     return waves
 
 

@@ -27,6 +27,7 @@ emitter passes the limit.
 import math
 import re
 
+from bovra import soa
 from bovra.netlist import NetlistError, split_instance, subckt, value
 
 KIT_DIODE_PERIMETER = 58.08      # um, diodevdd_2kv and diodevss_2kv
@@ -266,27 +267,10 @@ def deck(flat, includes, zap, extra=(), watch=()):
 
 def read_table(text):
     """A wrdata file with one time column: {vector name, lower case: values}."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows or rows[0][0].lower() != "time":
-        raise ZapError("the waveform file has no header (set wr_singlescale and wr_vecnames)")
-    names = [name.lower() for name in rows[0][1:]]
-    if not names:
-        raise ZapError("the waveform file holds no vector")
-    table = {name: [] for name in ["time"] + names}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names) + 1:
-            raise ZapError(f"line {number} of the waveform file has {len(row)} columns, not {len(names) + 1}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise ZapError(f"line {number} of the waveform file is not numbers") from None
-        if any(math.isnan(v) or math.isinf(v) for v in values):
-            raise ZapError(f"line {number} of the waveform file holds a value that is not finite")
-        for name, number_value in zip(["time"] + names, values):
-            table[name].append(number_value)
-    if len(rows) < 2:
-        raise ZapError("the waveform file holds no time point")
-    return table
+    try:
+        return soa.read_table(text)
+    except soa.SoaError as error:
+        raise ZapError(str(error)) from None
 
 
 def column(table, vector, device):

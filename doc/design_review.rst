@@ -5,9 +5,10 @@ The plan had one review before any design work (findings DR-1 to DR-13), a secon
 
 The runs named in the rows:
 
-- CI run: ``.ci/run`` on a clean clone of commit 99bb8ea under ``taskset -c 0,1`` with an empty HOME (2026-12-20), which runs the unit tests, ``make rails``, ``signoff run signoff/bovra.toml`` and ``signoff run signoff/ring.toml``.
+- CI run: ``.ci/run`` on a clean clone of commit 8d430e2 under ``taskset -c 0,1`` with an empty HOME (2026-12-20), which runs the unit tests, ``make rails``, ``signoff run signoff/bovra.toml`` and ``signoff run signoff/ring.toml``.
 - Old-buffer LVS: ``signoff run --only lvs`` on a configuration naming the five-cell slice array bovra_slice, built with bovra_cml_buffer as it stood at commit ef67126 (2026-12-20).
-- ``make review``: the second review's stand-in decks (benches/review, 2026-12-20).
+- ``make review``: the reviews' stand-in decks (benches/review), on commit 8d430e2 (2026-12-20).
+- ``make kitzap``: pad_zap's zaps on two of the kit's sg13g2_IOPadIn beside its IOPadIOVdd at tt, on commit 8d430e2 (2026-12-20).
 
 First review
 ------------
@@ -30,27 +31,27 @@ First review
      - A pad-to-pad zap puts 3.6 to 3.8 V of reverse Vbe on the input HBTs, and the VBIC model shows no current.
      - serious
      - Two diodes in series each way between inp and inn in bovra_secondary_clamp; pad_zap checks the HBT junctions.
-     - Not covered yet: bovra_secondary_clamp and pad_zap.
+     - bovra_secondary_clamp puts two 21.1 um dpantenna strips in series each way between inp and inn. pad_zap's pad-to-pad zaps on the extracted slice hold the input pair's reverse Vbe to 1.24 to 1.53 V over the four corners, against 1.6 V (CI run). tests/test_zap.py holds the reverse-Vbe limit just past and just inside 1.6 V.
    * - DR-3
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.20 V at ss) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/bovra.toml in the CI run.
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.20 V at ss) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/bovra.toml in the CI run.
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious
      - Edge arrays with kit fillers are DRC-only, with a rail trace standing in; every Bovra cell ties the substrate to iovss only.
-     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's. The slice array bovra_slice passes LVS in signoff/bovra.toml, and ``make rails`` traces the rails across it too (CI run).
+     - bovra_termination and the three clamps tie their substrate to iovss alone and pass LVS in signoff/bovra.toml. Both termination edge arrays (with sg13g2_Filler200) passed DRC and also LVS in signoff/ring.toml, since the 1 um filler's vss tie has no via to a rail, so no 'tool:' row was needed for them. ``make rails`` traces every rail across both arrays; tests/test_railtrace.py holds a broken rail, a short and a missing GDS. The edge arrays of the three clamps passed DRC and LVS in the same way, after the clamp's ties were kept 0.8 um from its sides, clear of the NWell and pSD that the filler's guard rings reach into a neighbour, and so do the pad pair's and the secondary clamp's. The slice array bovra_slice passes LVS in signoff/bovra.toml, and ``make rails`` traces the rails across it too (CI run).
    * - DR-5
      - TopMetal2 above 132.5 um was full with a 10 um esd track and its TM2.bR space; a bias track running edge to edge makes the mirror's input and output one net.
      - serious
      - esd as two 5 um tracks, a vcm track, the bias track carries a voltage and the mirror splits it.
-     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation). DRC and LVS of the slice array bovra_slice hold every track of the five built cells, the bias track from bovra_cml_bias through bovra_cml_buffer among them, and ``make rails`` traces each track from its first user to its last (CI run). The old-buffer LVS failed ("port bias lacks 1 npn13g2 base"), since that buffer started the bias track at its own stack; tests/test_railtrace.py holds a track that stops at a middle cell's edge, a short between two tracks, a floating shield piece and a missing GDS. The mirror is not covered yet (bovra_bias_mirror).
+     - DRC of both termination edge arrays holds the esd, vcm, pad, shield and input tracks (Ring geometry, track table confirmation). DRC and LVS of the slice array bovra_slice hold every track of the six built slice cells, the bias track from bovra_cml_bias through bovra_cml_buffer among them, and ``make rails`` traces each track from its first user to its last (CI run). The old-buffer LVS failed ("port bias lacks 1 npn13g2 base"), since that buffer started the bias track at its own stack; tests/test_railtrace.py holds a track that stops at a middle cell's edge, a short between two tracks, a floating shield piece and a missing GDS. The mirror is not covered yet (bovra_bias_mirror).
    * - DR-6
      - The antenna-diode models hide the pad junction capacitance above 1 GHz behind kilo-ohms of series resistance.
      - serious
      - pad_cap by C-V at 10 MHz with a hand check; explicit junction capacitors in high-speed benches; ESD benches use the kit's ESD-diode model.
-     - pad_cap passes at all four corners (at most 139.2 fF at ss against 150). tests/test_pad_cap_hand.py compares it at tt with the bond-pad model, the extracted wiring and each diode's junction from its extracted w and l with the kit's area and sidewall coefficients: within 2%. The explicit junction capacitors and the ESD-diode model are not covered yet (the high-speed and pad_zap benches).
+     - pad_cap passes at all four corners (at most 142.6 fF at ss against 150). tests/test_pad_cap_hand.py compares it at tt with the bond-pad model, the extracted wiring, each diode's junction from its extracted w and l with the kit's area and sidewall coefficients, and R_ESD's pad-end capacitance from the kit's rppd card: within 2%. pad_zap replaces every antenna diode by the kit's 2 kV ESD diode scaled by perimeter (bovra/zap.py, tests/test_zap.py). The explicit junction capacitors are not covered yet (the demonstrator's high-speed bench).
    * - DR-7
      - The kit's bond-pad model is empty, so "with bond pad" added 0 fF.
      - moderate
@@ -102,15 +103,15 @@ Each case was run as one stand-in circuit at one corner with ``make review``. Wh
      - fix
      - covered by
    * - R2-1
-     - With iovdd grounded and iovss floating, a positive pad zap also runs through R_ESD and the input HBT's base-collector junction into iovdd. The stand-in (kit ESD diodes, ideal 6 V bus clamp) put 34.6 mA into the junction at an 8.6 V pad, and 63.8 mA with one 2 kV Dp, while the secondary clamp's upper diode to esd carried about 1 uA. Returning that diode to iovdd cut the current only to 42.3 mA.
+     - With iovdd grounded and iovss floating, a positive pad zap also runs through R_ESD and the input HBT's base-collector junction into iovdd. The stand-in (kit ESD diodes, ideal 6 V bus clamp, DC to 1.33 A) put 34.6 mA into the junction at an 8.57 V pad with Dp as 30 kit 2 kV diodes, and 63.8 mA at a 15.43 V pad with one, while the secondary clamp's upper diode to esd carried about 1 uA. With one 2 kV Dp, returning that diode to iovdd cut the current only to 42.3 mA, at a 15.35 V pad (``make review``).
      - serious
      - pad_zap adds pad-to-iovdd zaps of both signs and bounds HBT junction current as well as voltage; where the secondary clamp returns is settled with that bench.
-     - Not covered yet: pad_zap, bovra_secondary_clamp (pending rows pad_zap_junctions and secondary_clamp_height).
+     - bovra_secondary_clamp returns its upper diodes to iovdd, and R_ESD is 294 ohm. pad_zap runs both signs from each pad to iovdd and bounds the HBT current by its own row, pad_zap_hbt_current (3.5 mA per emitter). The positive pad-to-iovdd zaps still stop just past that limit at tt, ff and ffhot (3.56 to 3.64 mA), so the row is pending; the zap study in the datasheet shows the trade against the node capacitance.
    * - R2-2
      - The termination sits ahead of R_ESD, so vcm follows a positive zap through 50 ohm. In the stand-in, vcm reached 7.07 V within 0.4 ns and an emitter follower on vcm saw 3.77 V of reverse Vbe. The termination's decoupling gate sees the same voltage.
      - serious
      - A series rppd and a small clamp between vcm and every HBT of bovra_cml_bias; pad_zap includes the termination and the bias cell.
-     - bovra_cml_bias puts no HBT on vcm: vcm reaches only the divider's rppd segments, so the series rppd and clamp have nothing to guard. pad_zap is not covered yet (pending row pad_zap_junctions).
+     - bovra_cml_bias puts no HBT on vcm: vcm reaches only the divider's rppd segments, so the series rppd and clamp have nothing to guard. pad_zap holds the termination and the bias cell in the zapped circuit: the bias cell's devices stay inside their limits, but the termination's decoupling gate sees 8.8 to 9.6 V against 6.0 V in a positive pad-to-iovss zap, which fails pad_zap_junctions (pending). The fix lies in bovra_termination.
    * - R2-3
      - 3.0 V iovdd is simulated only hot and -40 C only at 3.6 V. Two stand-in emitter followers shift to 1.02 to 1.04 V at 3.0 V and -40 C, 0.29 V below the lowest simulated level (1.31 V at ss). The case's own figures at -40 C were high, as Vbe there is 0.87 to 0.89 V.
      - moderate
@@ -130,7 +131,7 @@ Each case was run as one stand-in circuit at one corner with ``make review``. Wh
 Third review
 ------------
 
-The plan for the step after the first release's cells was read against the requirements, the locked rows and the built cells, and the second review's stand-in decks were run again (``make review``). None of these parts is built yet.
+The plan for the step after the first release's cells was read against the requirements, the locked rows and the built cells, and the second review's stand-in decks were run again (``make review``).
 
 .. list-table::
    :header-rows: 1
@@ -145,12 +146,12 @@ The plan for the step after the first release's cells was read against the requi
      - The kit's ESD-diode model scales its series resistance by area alone, so one 2 kV diode drops about 12 V at 1.33 A; in the R2-1 stand-in with one 2 kV Dp the pad reached 15.4 V and the base-collector junction carried 63.8 mA.
      - serious
      - Scale the 2 kV subcircuit by junction perimeter and say it is pessimistic; run the same zaps on the kit's sg13g2_IOPadIn beside ours; size Dp, Dn, R_ESD and the secondary clamp together within pad_capacitance.
-     - Not covered yet: pad_zap and bovra_secondary_clamp (pending rows pad_zap_junctions and secondary_clamp_height).
+     - pad_zap scales the 2 kV subcircuit by perimeter and says it is pessimistic; ``make kitzap`` runs the same zaps on two sg13g2_IOPadIn beside the kit's IOPadIOVdd, and the datasheet puts both side by side. The failing zap is recorded: pad_zap_junctions stays pending with its figures.
    * - R3-2
      - The zap transient stops converging once an HBT base-collector junction carries about 50 mA, and the thermal node runs away with self-heating on.
      - serious
      - selft = 0 on every npn13G2 in the zap; a zap ends with a negative margin once an HBT junction passes its current limit; the stand-in shown to complete first.
-     - Not covered yet: pad_zap (pending row pad_zap_junctions).
+     - pad_zap runs every npn13G2 at selft = 0 and stops a zap once an HBT's current per emitter passes 3.5 mA. Every zap that was not stopped ran its full 300 ns at all four corners, and the stand-in's point 6 runs every zap to 300 ns with no stop (``make review``).
    * - R3-3
      - Two stacked followers with collectors on iovdd put 1.65 to 1.98 V on the lower follower's Vce at every corner, and sources mirrored from the bias track keep 0.1 to 0.27 V of headroom.
      - serious

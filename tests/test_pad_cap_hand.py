@@ -6,8 +6,9 @@ capacitance on the pad's net in the same netlist, and each pad diode's
 junction from its extracted area and perimeter with the kit's area and
 sidewall coefficients (diodes.lib) at its bias: Dn reverse-biased by the
 common mode, Dp forward-biased by the 50 mV between the common mode and
-the esd bus. R_ESD's own capacitance (under 1 fF in the kit's rppd card)
-is left out.
+the esd bus. R_ESD's first segment adds the capacitance that the kit's
+rppd card puts at its pad end (90 aF/um2 on half the body and head, 25
+aF/um along it); the far end sits behind the segment on the held input.
 """
 
 import re
@@ -55,22 +56,36 @@ def extracted(tmp_path_factory):
     return extract(tmp_path_factory, CELL)
 
 
+RPPD_HEAD = 0.86                 # um, lhead of the kit's rppd card
+RPPD_AREA_AF = 90.0
+RPPD_EDGE_AF = 25.0
+
+
+def rppd_end(w, l):
+    """The capacitance, in fF, at one end of an rppd of w and l in um."""
+    return (RPPD_AREA_AF * 0.5 * (l + RPPD_HEAD) * w + RPPD_EDGE_AF * (l + RPPD_HEAD + w)) * 1e-3
+
+
 def hand(netlist, pad, vddio):
     common = vddio - 0.65
     esd = vddio - 0.7
     _, body = subckt(netlist.read_text(), CELL)
     wiring = 0.0
     diodes = 0.0
+    resistor = 0.0
     for line in body:
         words = line.split()
         if words[0][0] in "cC" and pad in words[1:3]:
             wiring += value(words[3]) * 1e15
         if words[0][0] in "xX":
             _, nodes, model, params = split_instance(line)
-            if pad not in nodes or model not in ("dantenna", "dpantenna"):
+            if pad not in nodes or model not in ("dantenna", "dpantenna", "rppd"):
                 continue
             sizes = dict(p.split("=") for p in params)
             w, l = value(sizes["w"]) * 1e6, value(sizes["l"]) * 1e6
+            if model == "rppd":
+                resistor += rppd_end(w, l)
+                continue
             area, perimeter = w * l, 2 * (w + l)
             if model == "dantenna":
                 diodes += junction("darea", area, common) + junction("dperim", perimeter, common)
@@ -78,7 +93,7 @@ def hand(netlist, pad, vddio):
                 diodes += junction("dparea", area, esd - common) + junction("dpperim", perimeter, esd - common)
     model = (ROOT / "models" / "bovra_bondpad.lib").read_text()
     bond = float(re.search(r"^Cpad\s+pad\s+sub\s+([0-9.]+)f", model, re.M).group(1))
-    return bond + wiring + diodes, diodes
+    return bond + wiring + diodes + resistor, diodes
 
 
 def test_bench_against_hand(extracted):

@@ -1,17 +1,17 @@
 # CI budget
 
-CI has 60 minutes on a clean clone, on a machine that may have only two cores. The table holds each item of one CI pass against the plan's share. It was measured on 2026-12-20 on a clean clone of commit 99bb8ea (the termination, the three clamps, the pad pair, the CML bias cell and the CML buffer, with the five-cell slice array signed off in bovra.toml), running .ci/run whole under `taskset -c 0,1` with an empty HOME and a time stamp on every line of its output. Wall times are between the stamps of a step's first and last lines. Inside a sign-off run the checks run side by side, so the per-check seconds in parentheses, read from each run's summary, overlap and do not add up to the run.
+CI has 60 minutes on a clean clone, on a machine that may have only two cores. The table holds each item of one CI pass against the plan's share. It was measured on 2026-12-20 on a clean clone of commit 8d430e2 (the termination, the three clamps, the pad pair, the secondary clamp, the CML bias cell and the CML buffer, with the six-cell slice array signed off in bovra.toml and pad_zap on the slice), running .ci/run whole under `taskset -c 0,1` with an empty HOME and a time stamp on every line of its output. Wall times are between the stamps of a step's first and last lines. Inside a sign-off run the checks and benches run side by side, so the per-check seconds in parentheses, read from each run's summary, overlap and do not add up to the run.
 
 | item | plan (min) | measured |
 |---|---|---|
-| install and build | 5 | 2 s apt-get and pip (packages cached on this machine), 83 s `make` up to the slice array's rc netlist (seven cells, fourteen edge arrays, the slice array, LEF), 10 s the slice array's rc netlist (`make slice-rc`), 41 s Liberty at four corners and the Verilog delays |
-| unit tests | 3 | 106 s pytest (328 tests, with the hand checks, the clamp generator's variants and cml_buffer's bench on the schematic), 3 s `make rails` with the track trace |
-| bovra.toml: DRC, LVS, extraction of 12 cells and the slice array | 5 | seven cells and the slice array (drc 48 s, lvs 54 s, pex 52 s, lef 3 s, original 3 s, rebuilt 3 s) |
-| bovra.toml: logic, liberty, arcs | 4 | logic 158 s: cml_buffer against its Verilog at four corners, and the benches of the other cells standing in; liberty 4 s and arcs 60 s on the committed Liberty of the four corners |
-| bovra.toml: benches, 4 corners | 24 | spec 545 s: cml_buffer's steps of iovdd and temperature lead; the termination with mismatch, the clamp, pad, pad_path and bias benches |
-| characterisation, 2 cells, 4 corners | 3 | 41 s for the buffer, counted under the build |
-| ring.toml: arrays and demonstrator | 10 | 51 s for fourteen edge arrays (drc 47 s, lvs 50 s, pex 50 s); the slice array is checked once, in bovra.toml |
-| planted faults | 3 | 25 s, termination_halved, detector_resistor_open and pad_diode_wrong_rail |
+| install and build | 5 | apt-get and pip (packages cached on this machine) printed nothing before 18:44:30; 149 s `make` up to the slice array's rc netlist (eight cells, sixteen edge arrays, the slice array, LEF), 19 s the slice array's rc netlist (`make slice-rc`), 66 s Liberty at four corners and the Verilog delays |
+| unit tests | 3 | 176 s pytest (366 tests and one listed miss, with the hand checks, the clamp generator's variants, cml_buffer's bench on the schematic and two zaps on the schematics), 4 s `make rails` with the track trace |
+| bovra.toml: DRC, LVS, extraction of 12 cells and the slice array | 5 | eight cells and the slice array (drc 66 s, lvs 88 s, pex 87 s, lef 7 s, original 1 s, rebuilt 3 s) |
+| bovra.toml: logic, liberty, arcs | 4 | logic 279 s: cml_buffer against its Verilog at four corners, and the benches of the other cells standing in; liberty 6 s and arcs 98 s on the committed Liberty of the four corners |
+| bovra.toml: benches, 4 corners | 20 (pad_zap 4) | spec 1228 s: pad_zap 129, 155, 138 and 131 s at tt, ss, ff and ffhot (553 s), cml_buffer 431, 266, 252 and 246 s, with the termination's mismatch, the clamp, pad, secondary clamp, pad_path and bias benches beside them |
+| characterisation, 2 cells, 4 corners | 3 | 66 s for the buffer, counted under the build |
+| ring.toml: arrays and demonstrator | 14 | 91 s for sixteen edge arrays (drc 88 s, lvs 92 s, pex 91 s); the slice array is checked once, in bovra.toml |
+| planted faults | 3 | 44 s, termination_halved, detector_resistor_open and pad_diode_wrong_rail |
 | margin | 3 | |
 
-The whole .ci/run took 866 s, 14 minutes of the 60; the bovra.toml run took 570 s of it. The run of commit 2e14d5b, which also checked the slice array in ring.toml, took 910 s. The run of commit c67b97c, before this issue, took 1393 s with a spec check of 960 s. The causes of the difference were not measured, so the shares are read against the slower figure. Every ngspice run has a passive OpenMP wait (OMP_WAIT_POLICY), which the Makefile exports, so signoff's own bench runs inherit it; without it, three runs side by side on two cores took 209 s where they take 9 s. `make compare` (the kit supply pads' leakage), `make review` and `make bondpad` are not part of CI.
+The whole .ci/run took about 30 minutes (its output's first stamp 18:44:30, its last 19:14:13), against 866 s on commit 99bb8ea before the secondary clamp and pad_zap. pad_zap takes about 2.3 minutes a corner for ten zaps, each a transient of 300 ns on the flattened extractions of seven cells, over twice its planned 4 minutes for all corners. The spec check now takes 20.5 minutes, over the 20 minutes planned for every bench with the converter's included, so the converter's issue, which changes cml_buffer to bisect once a corner (R3-5), must also win back time here before its own bench is added. Every ngspice run has a passive OpenMP wait (OMP_WAIT_POLICY), which the Makefile exports, so signoff's own bench runs inherit it. `make compare` (the kit supply pads' leakage), `make review`, `make kitzap` and `make bondpad` are not part of CI.

@@ -1,6 +1,6 @@
 # Bovra datasheet
 
-Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 99bb8ea (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
+Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 8d430e2 (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
 
 ## bovra_termination
 
@@ -125,7 +125,8 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 - Dp and Dn: strips of 28.6 um by 0.64 um side by side over the pin, Dp on the side nearer the bus clamp. Each has 58.48 um of junction perimeter, the kit's 2 kV diode's 58.08 um (diodevdd_2kv in the kit's ESD model file), on 18.3 um2 of area where that diode has 35 um2. Perimeter is the plan's sizing rule; area is pad capacitance: with strips of the kit diode's 1.26 um width the first layout read 180 fF a pad at tt. Each strip lies in a U-shaped tie, ptap for Dn and ntap in an NWell for Dp, that opens towards the pin, so the pad reaches the strip on Metal1 from below. Dn's tie is stacked into the lower iovss rail, Dp's into the esd strips.
 - esd: Metal1 and Metal2 strips, each under the 30 um at which the kit asks for slits (Slt.c), rise from a band over the diodes to a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track. Bands of Via1 join the strips every 10 um, and the cuts stand in blocks of 5 um, as in bovra_clamp_bus.
 - D1: the same strip standing upright under the lower iovdd rail piece (x 29.2, y 68 to 96.6) in a closed ntap ring, whose Metal1 joins the esd strips; its anode rises through the gap between two strips into the rail.
-- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn), R_ESD (rppd, w 10 um, l 3.6 um, about 100 ohm) and the stack of its input track (inp or inn). These four tracks start at the columns and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
+- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn). R_ESD is two rppd segments in series, w 10 um and l 5.4 um each (about 294 ohm), the first standing left of the column below the track stack with the pad's node on its lower head, the second over the column above the stack with the input on its upper head; the input track's stack (inp or inn) sits on top. These four tracks start at the columns and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
+- R_ESD was about 100 ohm (one segment of l 3.6 um) in the first release. The zap study (Pad zaps, below) set it together with the secondary clamp's diodes. At 100 ohm the input HBT passes its current limit in a positive pad-to-iovdd zap whatever the upper diodes' return, and with the diodes that the node capacitance allows, about 200 ohm still leaves 1.63 V of reverse Vbe on the input pair in a pad-to-pad zap at tt, against 1.6 V. R_ESD and the input node's capacitance form a pole that demo_link will judge; by hand, with about 100 fF on the node, it lies near 5 GHz.
 - The substrate is tied to iovss only, by Dn's ties.
 
 | port | layer | function |
@@ -139,12 +140,12 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| pad_cap c_pad_ff, padp / padn | 136.1 / 126.4 | 139.2 / 129.5 | 134.2 / 124.5 | 138.9 / 129.1 | at most 150 |
+| pad_cap c_pad_ff, padp / padn | 139.5 / 129.6 | 142.6 / 132.7 | 137.6 / 127.7 | 142.2 / 132.3 | at most 150 |
 | pad_leak i_leak_na, both pads | 0.277 | 1.45 | 0.055 | 2.07 | at most 50 |
 | pad_esd_size perimeter_um | 58.48 | 58.48 | 58.48 | 58.48 | at least 58 |
 | pad_path r_path_ohm, padp / padn | 0.900 / 0.912, one extraction | | | | at most 1.0 |
 
-The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 80.0 fF on padp and 70.2 fF on padn (padp's track is 80 um longer), 18.9 fF and 6.6 fF on inp and inn, and 2719 fF on the whole cell, most of it on esd.
+The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 80.0 fF on padp and 70.1 fF on padn (padp's track is 80 um longer), 18.5 fF and 6.3 fF on inp and inn, and 2739 fF on the whole cell, most of it on esd. The two R_ESD segments added 3.4 fF to each pad's capacitance at tt over the first release's one (136.1 and 126.4 fF then), from the rppd model's own capacitance on the longer bodies rather than from wiring.
 
 Bench conditions. pad_cap puts a 1 V AC source on each pad in turn at the operating common mode, vddio - 0.65 V as in the termination bench, holds the other pad and both protected nodes there and esd at vddio - 0.7 V, and takes the capacitance from the current at 10 MHz, where the antenna models' series resistance does not yet hide the junctions (DR-6); each pad carries the bond-pad model. pad_leak holds both pads and protected nodes at the common mode and leaves esd to D1 and an extracted bovra_clamp_bus, as in the slice (esd settles at 2.84 V at tt); the figure is the magnitude of each pad source's current. pad_esd_size places the cell and benches/pad_esd_size.py reads its extracted netlist: the least 2 (w + l) of any dantenna or dpantenna with a terminal on a pad.
 
@@ -152,9 +153,111 @@ pad_path: benches/pad_path.py reads the rc netlist of the slice array bovra_slic
 
 The bond-pad model. The kit's bond-pad model (sg13g2_bondpad.lib) is an empty placeholder: a subcircuit with parameters and no element, which adds 0 fF (DR-7). models/bovra_bondpad.lib is the project's own: the kit's bondpad PCell drawn by layout/bondpad.rb as a 70 um square of TopMetal2 with no stack, extracted by klayout-pex's 2.5D engine, 24.57 fF to the substrate, at every corner. `make bondpad` redraws and re-extracts it and compares it with the committed file; it needs klayout-pex (Python 3.12) and is not part of CI. The same square stacked from Metal3 to TopMetal2 extracts 100.1 fF, which would take each pad well past 150 fF, so assembly must use a TopMetal2 pad.
 
-Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net and each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias give 133.9 fF and 124.1 fF, against 136.1 fF and 126.4 fF from the bench (Dp and Dn together 29.3 fF).
+Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net, each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias, and the 3.2 fF that the kit's rppd card puts at R_ESD's pad end give 137.2 fF and 127.2 fF, against 139.5 fF and 129.6 fF from the bench (Dp and Dn together 29.3 fF). The first release's check left R_ESD out, taking it to be under 1 fF; its one segment put 2.4 fF at the pad.
 
 The planted fault pad_diode_wrong_rail ties each Dp's cathode to iovss in layout and schematic. In a patched copy LVS still matched and `signoff sim` read 259 uA on pad_leak at tt, and signoff's faults check finds spec:pad_leakage failing.
+
+## bovra_secondary_clamp
+
+The clamp on the protected nodes, behind R_ESD: each of inp and inn has a diode to iovdd and one from iovss, and two diodes in series each way join inp and inn, so that a pad-to-pad zap cannot reach the input HBTs' base-emitter junctions (DR-2). It sits between bovra_termination and bovra_cml_bias, 10 um wide, and carries the esd, vcm, inp and inn tracks from edge to edge.
+
+- Upper diodes XUPP and XUPN: dpantenna, 8.1 um by 0.64 um strips, from inp and inn to iovdd. They return to iovdd, not to esd. In a positive pad-to-iovdd zap with iovss floating, the bus sits a clamp voltage and a diode above iovdd, so a diode to esd carries almost nothing (about 1 uA in the second review's stand-in) and the input HBT's base-collector junction takes the current into iovdd (R2-1). A diode to iovdd holds inp about a diode above iovdd and takes the current past the junction.
+- Lower diodes XLOP and XLON: dantenna, 3.0 um strips, from iovss to inp and inn. The pad pair's Dn carries the negative zaps, and in pad_zap the protected node falls no lower than -0.72 V in a negative zap to iovss, so these diodes are kept small.
+- Series diodes XS1 to XS4: dpantenna, 21.1 um strips, each in its own well (XS1 inp to s1, XS2 s1 to inn, XS3 inn to s2, XS4 s2 to inp). Two in series stay off for the 1200 mV peak-to-peak differential input.
+- Layout: two mirrored columns of upright strips, inp on the left and inn on the right. From the top, each column holds its upper diode in an iovdd well, then the series diode whose strip is the column's node, then the series diode whose well is. The lower diodes stand in the middle on the input track stacks, either side of one ptap bar, which is the cell's only substrate tie and is strapped into the upper iovss rail piece. The series wells are tied by a small ntap each, not a ring, to keep metal off the nodes, and the vdd and vss rails clear the input stacks by 2.5 um on Metal3 to Metal5.
+
+| port | layer | function |
+|---|---|---|
+| inp, inn | TopMetal2 tracks | protected nodes, passing through |
+| iovdd | rails | upper diodes' return |
+| iovss | rails | lower diodes, substrate |
+| esd, vcm | TopMetal2 tracks | passing through |
+| vdd, vss | rails | passing through |
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| secondary_clamp c_node_ff, inp / inn | 26.64 / 26.42 | 28.69 / 28.48 | 25.43 / 25.21 | 28.89 / 28.67 | at most 30 |
+| secondary_clamp i_leak_na | 0.0039 | 0.0041 | 0.0039 | 0.0041 | reported only |
+
+The cell is 10 um wide, 1800 um2, as the plan allowed. secondary_clamp holds inp, inn and vcm at the operating common mode (vddio - 0.65 V), iovdd at vddio and esd at vddio - 0.7 V, and reads each node's capacitance from the current of a 1 V AC source at 10 MHz, as pad_cap does; the figure includes the cell's own wiring (7.7 fF and 7.5 fF of extracted capacitance on inp and inn). The standby current from iovdd is set by ngspice's gmin (1 pS across each junction): run again at ffhot with gmin at 1 fS (bovra.spice.bench on the same extraction, commit 96fd3ec), it falls from 4.1 pA to 0.18 pA, so the diodes' own leakage lies below what the bench resolves. The cell has no device with a voltage limit, so the bench has no SOA margin; its diodes are judged under zaps by pad_zap.
+
+The capacitance row is met with little margin, and the extraction does not see everything. Magic extracts no NWell-to-substrate junction, so the wells that are inp and inn themselves (those of XS4 and XS2) and the middle wells s1 and s2 are missing from the figure. By the kit's dsub_2kv_mod area coefficient, with each well at the least the PCell draws, they add at least 1.50 fF at ffhot, which would take inp to 30.39 fF. tests/test_secondary_clamp_hand.py holds this as a case that fails (marked as an expected failure, so CI records it) and it is a known miss of this cell.
+
+Hand check, in tests/test_secondary_clamp_hand.py at tt on the extraction: the node's wiring, the upper diode at 0.65 V of reverse bias, the lower diode at the common mode and each series string as its two zero-bias junctions in series (with the middle node's wiring beside the far one), from each strip's extracted w and l with the kit's coefficients, give 27.45 fF and 27.23 fF against 26.64 fF and 26.42 fF from the bench.
+
+## Pad zaps
+
+pad_zap runs the slice as one circuit under HBM zaps. The extracted bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias and bovra_cml_buffer are wired by net name as the slice abuts them, with bovra_clamp_hv between iovdd and iovss and the bond-pad model on each pad. bovra/zap.py flattens them into one netlist and makes three changes for the zap:
+
+- Each dantenna becomes the kit's diodevss_2kv and each dpantenna its diodevdd_2kv (sg13g2_esd.lib), with m the strip's junction perimeter over the 2 kV diode's 58.08 um, the basis of the pad diodes' sizing rule. The antenna-diode models carry kilo-ohms of series resistance and are not valid at these currents. A dpantenna's well diode goes to iovss, and a dantenna's is left shorted, since a dantenna has no well.
+- Every npn13G2 runs with self-heating off (selft = 0). With it on, the model's thermal node runs away at tens of milliamperes and the transient stops (R3-2).
+- Each npn13G2's collector, base and emitter and each rppd get a zero-volt source, whose currents the limits below judge.
+
+Each zap is the clamp benches' waveform, 2 kV behind 1.5 kohm (1.33 A peak, 10 ns rise, 150 ns decay), for 300 ns, from padp or padn to iovss and to iovdd, and from padp to padn, of both signs, with the net it returns to at 0 V and every other net floating (1 Gohm to ground). A zap stops as soon as any HBT's terminal current per emitter passes its limit, so a stopped zap's current is the one at which it stopped, just past the limit, and not its peak. The bench prints soa_margin_v, the least margin over every device and zap, and i_hbt_ma, the largest HBT terminal current per emitter. Per zap, it writes a comment line with the pad's and the protected node's peak voltages and the worst device of each kind of limit.
+
+The kit's ESD-diode model is pessimistic. diodevdd_mod scales its series resistance by area alone, so one 2 kV diode has 8.3 ohm and drops about 12 V at 1.33 A (R3-1). Our pad strips, at m = 1.007, take the pad to 13 V in a positive zap to iovss, where the bus clamp alone holds 4.5 to 5.2 V (clamp_bus_hbm).
+
+### ESD limits
+
+| device | limit | source |
+|---|---|---|
+| sg13_hv_nmos, sg13_hv_pmos gate to drain, source and bulk | 6.0 V | the specification's clamp_hv_overshoot, the transient that a thick-oxide device on the 3.3 V rails may see |
+| sg13_lv_nmos, sg13_lv_pmos gate to drain, source and bulk | 3.0 V | the specification's clamp_lv_overshoot, the same for thin oxide on the 1.2 V rails |
+| npn13G2 reverse Vbe | 1.6 V | vbe_max of the kit's npn13G2 model card, as in bovra/soa.py |
+| npn13G2 reverse Vbc | 5.1 V | vbc_max of the model card |
+| npn13G2 terminal current | 3.5 mA per emitter | NPN13G2_ICMAX, SG13G2 Process Specification, section 3.1 (emitter 0.07 by 0.9 um), a DC rating |
+| rppd current | 1.2 mA per um of width | IMRPPD, SG13G2 Process Specification, section 2.8, a lifetime rating (11 years at 105 C) |
+
+The two current limits are ratings for steady operation, not for a single 300 ns pulse, which a device survives at higher currents; the kit gives no pulse rating, so they are taken as they stand and are pessimistic. Each limit becomes a margin in volts: a voltage limit less the peak seen; for an rppd, its drawn resistance (260 ohm a square and 35 ohm um at each head, section 2.8) times the current left below its limit; for an HBT, kT/q ln(limit / peak current), the rise of an ideal junction's voltage that would take it to the limit, which turns negative just as the current passes it.
+
+### Figures
+
+| figure | tt | ss | ff | ffhot | limit |
+|---|---|---|---|---|---|
+| pad_zap soa_margin_v | -4.21 | -3.86 | -3.87 | -4.24 | at least 0 (pending) |
+| pad_zap i_hbt_ma | 3.56 | 2.97 | 3.56 | 3.64 | at most 3.5 (pending) |
+| worst gate oxide, the termination's decoupling gate to bulk, positive padp to iovss | 9.06 V | 9.56 V | 8.80 V | 9.05 V | 6.0 V |
+| worst rppd, R_ESD | 40.6 mA | 38.2 mA | 38.3 mA | 40.8 mA | 12 mA |
+| worst HBT reverse junction margin | 0.19 V (Vbe, pad to pad) | 0.04 V (Vbc, negative padn to iovdd) | 0.07 V (Vbe, pad to pad) | 0.29 V (Vbe, pad to pad) | 0 |
+
+Every zap that was not stopped ran its 300 ns at every corner. The positive pad-to-iovdd zaps stop at tt, ff and ffhot between 6.7 and 9.8 ns, near the waveform's peak, and at ffhot the positive pad-to-iovss zaps too; none stops at ss. What fails, and why:
+
+- The termination's decoupling gate. In a positive zap to iovss, vcm follows the pad through one 50 ohm leg, and the pad cannot be held under 6.0 V while the bus clamp alone takes about 5 V at 1.33 A. No size of Dp within pad_capacitance changes this: in the stand-in, Dp and Dn at twice their size still left the centre tap at 7.17 V. The decoupling needs a structure that survives the pad's voltage, which is a change to bovra_termination.
+- R_ESD, against a lifetime rating. The kit's own sg13g2_IOPadIn puts 7.2 mA into its 1 um wide secondary-protection rppd in the same zap (below), six times the same rating.
+- The HBT current, just past a DC rating, in the pad-to-iovdd zaps. The upper secondary diodes are as large as the node capacitance allows.
+
+The HBT junctions hold in voltage in every zap: the series diodes keep the pad-to-pad zap's reverse Vbe to 1.24 to 1.53 V, where DR-2's case had 3.6 to 3.8 V.
+
+### The zaps on the kit's sg13g2_IOPadIn
+
+`make kitzap` (figures from its run on commit 8d430e2) runs the same zaps, with the same substitution, on two of the kit's sg13g2_IOPadIn from the kit's own netlist (its DCN and DCP diodes and its secondary protection) beside its sg13g2_IOPadIOVdd as the rail clamp, at tt. Its protected node is padres, behind the secondary protection's rppd. The kit pad has no ESD bus, so its upper diode goes to iovdd directly.
+
+| zap at tt | our pad (V) | our inp (V) | kit pad (V) | kit padres (V) |
+|---|---|---|---|---|
+| padp to iovss, positive | 13.07 | 3.41 | 12.62 | 8.40 |
+| padp to iovss, negative | -8.16 | -0.72 | -4.91 | -1.27 |
+| padp to iovdd, positive | 13.60 (stopped at 9.3 ns) | 1.89 | 6.52 | 1.35 |
+| padp to iovdd, negative | -11.97 | -4.64 | -12.71 | -9.11 |
+| padp to padn, positive | 19.92 | 9.49 | 17.48 | 13.27 |
+| padp to padn, negative | -19.91 | -12.86 | -17.48 | -13.87 |
+
+The kit pad, under the same model, also takes its pad past 6.0 V, and the gate of its own rail clamp reaches 7.35 V against the same 6.0 V. Its secondary rppd carries 6.2 to 8.8 mA, 5 to 7.4 times its rating.
+
+### The stand-in study
+
+Before the secondary clamp was drawn, benches/review/zap_slice.sp (`make review`, figures from its run on commit 8d430e2) ran the zaps at tt on a stand-in: the schematics of the clamps and the termination, the bias cell and buffer with selft = 0, and the pad and secondary diodes as the kit's 2 kV diodes scaled by perimeter. Its design points, in kit 2 kV diodes (perimeter over 58.08 um):
+
+| point | upper return | R_ESD (ohm) | Dp, Dn | upper, lower, series | zaps stopped | i_hbt_ma | reverse Vbe (V) | centre tap (V) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | esd | 108 | 1.007 | 0.301, 0.125, 0.749 | 4 | 4.32 | 1.85 | 4.58 |
+| 2 | iovdd | 108 | 1.007 | 0.301, 0.125, 0.749 | 2 | 3.59 | 2.20 | 5.18 |
+| 3, as drawn | iovdd | 294 | 1.007 | 0.301, 0.125, 0.749 | 1 | 3.57 | 1.40 | 8.73 |
+| 4 | iovdd | 294 | 2 | 0.301, 0.125, 0.749 | 0 | 2.96 | 1.18 | 7.17 |
+| 5 | iovdd | 294 | 1.007 | 0.504, 0.349, 0.849 | 0 | 2.43 | 1.35 | 8.73 |
+| 6, 3 without the stop | iovdd | 294 | 1.007 | 0.301, 0.125, 0.749 | 0 | 3.78 | 1.40 | 8.73 |
+| 7 | iovdd | 200 | 1.007 | 0.301, 0.125, 0.749 | 2 | 3.66 | 1.63 | 7.40 |
+
+Point 6 shows that every zap runs its 300 ns with self-heating off. A zap that stops early reads lower voltages, so points 1, 2 and 7 understate what they would reach. Point 5, the first cell drawn with these sizes, kept the HBT under its limit but added 45 to 53 fF to each node; point 3's sizes are what fit in 30 fF.
 
 ## bovra_cml_bias
 
@@ -213,15 +316,7 @@ signoff's liberty and arcs checks read the committed files through the corners' 
 
 ## Rules for parts not built yet
 
-These come from the second review of the plan (R2-1 to R2-5 in the design review). Each stands on the pending list until its part is built.
-
-### pad_zap
-
-Zaps of both signs from each pad to iovss, to iovdd, and pad to pad, with the supplies floating. The zapped circuit holds bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias and bovra_cml_buffer. The HBT junctions are judged on current as well as voltage, because a forward junction passes a voltage limit at any current. In the R2-1 stand-in a positive pad-to-iovdd zap put 34.6 mA to 63.8 mA into the input HBT's base-collector junction.
-
-### bovra_secondary_clamp
-
-Where its upper diodes return (esd or iovdd) is settled with the pad-to-iovdd zap. In the R2-1 stand-in a return to iovdd cut the base-collector current only by a third, so the return alone is not the fix.
+These come from the second review of the plan (R2-3 to R2-5 in the design review). Each stands on the pending list until its part is built.
 
 ### cml_to_cmos and demo_link benches
 
