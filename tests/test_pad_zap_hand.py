@@ -6,7 +6,9 @@ current per emitter from the bench's ammeters is compared with the input
 HBT's own terminal currents (VBIC's ic and ib, divided by its two
 emitters by hand). In the positive padp-to-iovss zap, the termination's
 decoupling gate margin from bovra.zap is compared with 6.0 V less a max
-measure of v(vcm) over the same run.
+measure of v(vcm) over the same run. The flattened Dp of one strip is
+compared with the kit's diodevdd_mod at the 2 kV diode's area and
+perimeter times the strip's m, at 0.8 V.
 """
 
 import re
@@ -73,3 +75,33 @@ def test_every_cell_of_the_bench_is_zapped(circuit):
     flat = circuit[0]
     prefixes = {re.match(r"\w(\w+?)_", name).group(1) for name, *_ in flat.mos + flat.hbt}
     assert {"term", "bus", "hv", "bias", "buf"} <= prefixes
+
+
+def test_substituted_diode_against_the_kit_model(tmp_path):
+    # second simulation of the scaling: the flattened Dp of a 28.6 um strip
+    # against the kit's diodevdd_mod at 35 um2 and 58.08 um times its m
+    flat = zap.Flat()
+    flat.add((ROOT / "tests" / "cases" / "zap" / "cell.spice").read_text(), "cell", "c")
+    m = 2 * (28.6 + 0.64) / 58.08
+    deck = "\n".join([
+        "* substituted diode",
+        spice.header("tt"),
+        *[line for line in flat.lines if line.startswith("Xc_1 ")],
+        "vpad pad 0 0.8",
+        "vesd esd 0 0",
+        "viovss iovss 0 0",
+        f"dkit kpad kesd diodevdd_mod area={35 * m:.6g} pj={58.08 * m:.6g}",
+        "vkpad kpad 0 0.8",
+        "vkesd kesd 0 0",
+        ".control",
+        "op",
+        "let ours = -i(vpad) * 1e6",
+        "let kit = -i(vkpad) * 1e6",
+        'echo "ours_ua = $&ours"',
+        'echo "kit_ua = $&kit"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    figures = spice.run(deck, tmp_path, "diode")
+    assert figures["kit_ua"] > 1.0
+    assert figures["ours_ua"] == pytest.approx(figures["kit_ua"], rel=1e-3)
