@@ -197,6 +197,8 @@ Each zap is the clamp benches' waveform, 2 kV behind 1.5 kohm (1.33 A peak, 10 n
 
 The kit's ESD-diode model is pessimistic. diodevdd_mod scales its series resistance by area alone, so one 2 kV diode has 8.3 ohm and drops about 12 V at 1.33 A (R3-1). Our pad strips, at m = 1.007, take the pad to 13 V in a positive zap to iovss, where the bus clamp alone holds 4.5 to 5.2 V (clamp_bus_hbm).
 
+Tests of the bench. tests/test_zap.py holds the substitution (node order of both diode kinds, m from w and l with the kit's unit suffix, the ammeters, selft), each limit just past and just inside its edge, the worst and the largest picked in either order, and unreadable netlists, waveforms and bench inputs, which must fail. tests/test_pad_zap_hand.py runs zaps built from the schematics at tt: the input HBT's largest current per emitter from the ammeters against VBIC's own ic and ib (within 3%), the decoupling gate's margin against 6.0 V less an ngspice max measure of vcm (within 0.02 V), and one flattened Dp against the kit's diodevdd_mod at 35 um2 and 58.08 um times its m (within 0.1%).
+
 ### ESD limits
 
 | device | limit | source |
