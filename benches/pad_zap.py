@@ -77,8 +77,8 @@ def run_zap(flat, includes, extra, protected, one, folder, temp):
     end = voltages["time"][-1]
     pad, node = one[1], protected[one[1]]
 
-    def peak(node):
-        return max(zap.column(voltages, f"v({node})", name), key=abs)
+    def peak(net):
+        return max(zap.column(voltages, f"v({net})", name), key=abs)
 
     return {
         "rows": rows,
@@ -127,10 +127,10 @@ def main(arguments=None):
             temp = float(spice.corner(args.corner)["temp"])
             build = kit_circuit
         else:
-            folder = Path(env.get("SIGNOFF_DIR", ""))
-            if not str(folder) or not folder.is_dir():
-                raise zap.ZapError(f"SIGNOFF_DIR names no folder: {folder}")
-            folder = folder.resolve()
+            # Path("") is the current folder, so an unset variable is caught before it
+            if not env.get("SIGNOFF_DIR") or not Path(env["SIGNOFF_DIR"]).is_dir():
+                raise zap.ZapError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
+            folder = Path(env["SIGNOFF_DIR"]).resolve()
             header = Path(env.get("SIGNOFF_HEADER", ""))
             netlist = Path(env.get("SIGNOFF_NETLIST", ""))
             try:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bovra import zap
+from bovra import spice, zap
 
 CASES = Path(__file__).parent / "cases" / "zap"
 
@@ -234,11 +234,6 @@ def bench():
     return pad_zap
 
 
-def test_bench_without_its_folder_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench().main([]) == 1
-
-
 def signoff_env(monkeypatch, folder, netlist=None):
     (folder / "header.spice").write_text("* header\n")
     if netlist:
@@ -246,6 +241,18 @@ def signoff_env(monkeypatch, folder, netlist=None):
     for key, value in (("DIR", folder), ("HEADER", folder / "header.spice"), ("NETLIST", folder / "cells.spice"),
                        ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+
+
+def test_bench_without_its_folder_fails(monkeypatch, tmp_path):
+    # every cell present, so only the missing folder can stop it
+    root = Path(__file__).resolve().parents[1]
+    cells = "\n".join((root / "schematic" / f"{cell}.spice").read_text() for cell, _ in bench().CELLS)
+    signoff_env(monkeypatch, tmp_path, cells)
+    (tmp_path / "header.spice").write_text(spice.header("tt"))
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.chdir(tmp_path)
+    assert bench().main([]) == 1
+    assert not list(tmp_path.glob("padp_*"))
 
 
 def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path):
