@@ -6,7 +6,8 @@
 * over 2 pi f is the capacitance: the diodes' junctions, the series
 * strings to the other node and the cell's wiring. The cell has no device
 * with a voltage limit, so the bench has no SOA margin. i_leak_na is the
-* standby current from iovdd, the upper diodes' reverse leakage.
+* standby current from iovdd, which for these diodes reads at the floor
+* that ngspice's gmin sets.
 .param vcommon = {vddio - 0.65}
 
 xdut iovdd 0 vdd 0 esd vcm inp inn bovra_secondary_clamp

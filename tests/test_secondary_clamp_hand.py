@@ -93,10 +93,11 @@ def test_bench_against_hand(extracted):
 # WELL JUNCTIONS
 # Magic's extraction has no NWell-to-substrate junction, so the wells of
 # XS4 and XS2, which are inp and inn themselves, and the middle wells s1 and
-# s2 add capacitance that neither the bench nor the check above sees. Each
-# well is taken at the least the PCell draws, the strip grown by its 0.31 um
-# enclosure, with the area coefficient of the kit's dsub_2kv_mod (no
-# sidewall term), so the figure is a lower bound.
+# s2 add capacitance that neither the bench nor the check above sees. The
+# node's own well is taken at the least the PCell draws, the strip grown by
+# its 0.31 um enclosure, with the area coefficient of the kit's dsub_2kv_mod
+# and no sidewall term, a lower bound. The middle wells are seen through a
+# junction and are estimated at half of one well, not bounded.
 DSUB_CJ = 99.77e-18 * 1e15      # fF per um2
 DSUB_VJ = 0.4547
 DSUB_M = 0.5
@@ -117,11 +118,10 @@ def test_with_the_wells_at_ffhot(extracted):
     bench = max(float(v) for v in re.findall(r"^c_node_ff\s*=\s*([-+0-9.eE]+)", log, re.M))
     common = kit.corner("ffhot")["params"]["vddio"] - 0.65
     _, body = subckt(netlist.read_text(), CELL)
-    series = [split_instance(line) for line in body if line[0] in "xX" and split_instance(line)[2] == "dpantenna"
-              and "iovdd" not in split_instance(line)[1]]
-    assert len(series) == 4
-    # the node's own well in full; a middle well through its string's near junction, about half
-    own = well(series[0][3], common)
-    middle = 0.5 * well(series[0][3], common)
+    strings = [split_instance(line) for line in body if line[0] in "xX" and split_instance(line)[2] == "dpantenna"
+               and "iovdd" not in split_instance(line)[1]]
+    assert len(strings) == 4
+    own = well(strings[0][3], common)
+    middle = 0.5 * well(strings[0][3], common)
     total = bench + own + middle
-    assert total <= 30.0, f"bench {bench:.2f} fF, wells at least {own + middle:.2f} fF, {total:.2f} fF in all"
+    assert total <= 30.0, f"bench {bench:.2f} fF, own well at least {own:.2f} fF, middle wells about {middle:.2f} fF, {total:.2f} fF"

@@ -181,7 +181,7 @@ The clamp on the protected nodes, behind R_ESD: each of inp and inn has a diode 
 
 The cell is 10 um wide, 1800 um2, as the plan allowed. secondary_clamp holds inp, inn and vcm at the operating common mode (vddio - 0.65 V), iovdd at vddio and esd at vddio - 0.7 V, and reads each node's capacitance from the current of a 1 V AC source at 10 MHz, as pad_cap does; the figure includes the cell's own wiring (7.7 fF and 7.5 fF of extracted capacitance on inp and inn). The standby current from iovdd is set by ngspice's gmin (1 pS across each junction): run again at ffhot with gmin at 1 fS (bovra.spice.bench on the same extraction, commit 96fd3ec), it falls from 4.1 pA to 0.18 pA, so the diodes' own leakage lies below what the bench resolves. The cell has no device with a voltage limit, so the bench has no SOA margin; its diodes are judged under zaps by pad_zap.
 
-The capacitance row is met with little margin, and the extraction does not see everything. Magic extracts no NWell-to-substrate junction, so the wells that are inp and inn themselves (those of XS4 and XS2) and the middle wells s1 and s2 are missing from the figure. By the kit's dsub_2kv_mod area coefficient, with each well at the least the PCell draws, they add at least 1.50 fF at ffhot, which would take inp to 30.39 fF. tests/test_secondary_clamp_hand.py holds this as a case that fails (marked as an expected failure, so CI records it) and it is a known miss of this cell.
+The capacitance row is met with little margin, and the extraction does not see everything. Magic extracts no NWell-to-substrate junction, so the wells that are inp and inn themselves (those of XS4 and XS2) and the middle wells s1 and s2 are missing from the figure. By the kit's dsub_2kv_mod area coefficient, the node's own well, at the least the PCell draws, adds at least 1.00 fF at ffhot (29.89 fF in all), and the middle wells, seen through a junction and estimated at half of one well, about 0.50 fF more, which would take inp to about 30.39 fF. The miss therefore rests on that estimate. tests/test_secondary_clamp_hand.py holds this as a case that fails (marked as an expected failure, so CI records it) and it is a known miss of this cell.
 
 Hand check, in tests/test_secondary_clamp_hand.py at tt on the extraction: the node's wiring, the upper diode at 0.65 V of reverse bias, the lower diode at the common mode and each series string as its two zero-bias junctions in series (with the middle node's wiring beside the far one), from each strip's extracted w and l with the kit's coefficients, give 27.45 fF and 27.23 fF against 26.64 fF and 26.42 fF from the bench.
 
