@@ -122,7 +122,8 @@ signoff: all
 	signoff run signoff/ring.toml
 
 # PLAN REVIEW DECKS
-# small stand-in circuits for the second review's cases; not a gate
+# small stand-in circuits for the second review's cases and the converter's
+# level-shift budget; not a gate
 REVIEW := $(wildcard benches/review/*.sp)
 
 review:
@@ -133,6 +134,7 @@ review:
 	  (cd build/review && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.out 2>&1) || exit 1; \
 	  echo "$$name:"; grep -E "^[a-z_0-9]+ *= " build/review/$$name.out; \
 	done
+	@echo "cml_to_cmos_budget:"; $(PYTHON) benches/review/cml_to_cmos_budget.py --folder build/review/cml_to_cmos_budget
 
 # the kit's IOPadIOVdd and IOPadVdd under the clamps' leakage benches; not a gate
 compare:
