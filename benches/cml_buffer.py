@@ -12,16 +12,19 @@ on each side. Prints
     max_rate_gbps   the highest whole rate at which PRBS7, sent twice, passes
                     bovra.maxrate at 200 mV and at 1200 mV peak to peak
                     differential (edges a fifth of a unit interval), the
-                    lower of the two (the 1200 mV input is searched only
-                    if it fails at the 200 mV rate); the eye is sampled
-                    at the measured delay plus half a unit interval
+                    lower of the two; the eye is sampled at the measured
+                    delay plus half a unit interval
     soa_margin_v    the least margin of the buffer's devices (bovra.soa)
                     over every run, with the square wave at 1200 mV too
 
 Each figure is the worst of the corner itself and of the corner with iovdd
 (3.0 and 3.6 V) and temperature (-40 and 125 C) stepped on their own, the
 second review's R2-3; vdd reaches no device of either cell and is not
-stepped. --nominal-only runs the corner alone.
+stepped. --nominal-only runs the corner alone. The rate is searched only
+at the corner itself at 200 mV; every other condition and amplitude runs
+one PRBS7 at that rate and is searched below it only where it fails
+(bovra.maxrate.worst_rate), which finds the same least rate wherever pass
+or fail is monotonic in rate.
 
 Run by signoff as a command bench on the buffer's extracted netlist
 ($SIGNOFF_NETLIST); the bias cell's netlist comes from `signoff extract`
@@ -230,31 +233,37 @@ def conditions(nominal_only):
 
 
 def measure(runner, condition):
-    """Swing, delay, current and the rates at both amplitudes under one condition."""
+    """Swing, delay and current under one condition; the 1200 mV square wave
+    after them counts for the SOA margin alone."""
     times, (vout_p, vout_n, vin, current) = runner.run(
         square(SMALL), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, extra_vectors=["i(vbuf)"], condition=condition)
     vout = [p - n for p, n in zip(vout_p, vout_n)]
     swing, delay, i_supply = square_figures(times, vout, vin, current)
-    # the large input settled, for the SOA margin
     runner.run(square(LARGE), 3 * SQUARE_PERIOD, SQUARE_EDGE / 10, condition=condition)
-    bits = maxrate.prbs7()
+    return {"swing": swing, "delay": delay, "current": i_supply}
 
-    def passes(rate, amplitude):
+
+def rates(runner, measured):
+    """The rates at 200 and 1200 mV of every condition, as "rates" in its
+    result, from one search at the corner's own point; measured holds
+    (label, condition, result) with the corner first. Returns the PRBS7
+    runs as (point, rate)."""
+    bits = maxrate.prbs7()
+    points = {f"{label} at {amplitude * 1e3:.0f} mV": (condition, result, amplitude)
+              for label, condition, result in measured for amplitude in (SMALL, LARGE)}
+
+    def passes(rate, point):
+        condition, result, amplitude = points[point]
         source, stop = prbs(bits, rate, amplitude)
         unit = 1e-9 / rate
         t, (p, n, _) = runner.run(source, stop, unit / 40, condition=condition)
         out = [a - b for a, b in zip(p, n)]
-        return maxrate.judge(t, out, bits, rate, delay, swing)["passed"]
+        return maxrate.judge(t, out, bits, rate, result["delay"], result["swing"])["passed"]
 
-    # the figure is the lower of the two amplitudes' rates: the large input
-    # is searched only below the small one's rate if it fails there
-    small = maxrate.maximum(lambda r: passes(r, SMALL), *RATES)[0]
-    if passes(small, LARGE):
-        large = None
-    else:
-        large = maxrate.maximum(lambda r: passes(r, LARGE), RATES[0], small - 1)[0]
-    rates = [small, small if large is None else large]
-    return {"swing": swing, "delay": delay, "current": i_supply, "rates": rates, "large_passed": large is None}
+    _, found, tried = maxrate.worst_rate(passes, list(points), *RATES)
+    for point, (_, result, _) in points.items():
+        result.setdefault("rates", []).append(found[point])
+    return tried
 
 
 def worst_of(results):
@@ -272,11 +281,12 @@ def main(arguments=None):
     args = parser.parse_args(arguments)
     env = os.environ
     try:
-        folder = Path(env.get("SIGNOFF_DIR", ""))
+        # Path("") reads as the current folder, so the folder is checked as text
+        if not env.get("SIGNOFF_DIR") or not Path(env["SIGNOFF_DIR"]).is_dir():
+            raise BenchError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
+        folder = Path(env["SIGNOFF_DIR"])
         netlist = Path(env.get("SIGNOFF_NETLIST", ""))
         header = Path(env.get("SIGNOFF_HEADER", ""))
-        if not str(folder) or not folder.is_dir():
-            raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
         for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):
             if not str(path) or not path.is_file():
                 raise BenchError(f"{name} names no file: {path}")
@@ -286,24 +296,35 @@ def main(arguments=None):
         ports = ["bufsup", "0", "vdd", "0", "esd", "bias", "outp", "outn", "inp", "inn"]
         found, nodes = soa_nodes(text, ports)
         runner = Runner(folder, header.resolve(), netlist.resolve(), bias, nodes)
-        results = [(label, measure(runner, condition)) for label, condition in conditions(args.nominal_only)]
+        measured = [(label, condition, measure(runner, condition))
+                    for label, condition in conditions(args.nominal_only)]
+        tried = rates(runner, measured)
         worst = min((soa.worst(soa.margins(found, waves)[0]) for waves in runner.margins), key=lambda row: row[4])
     except (BenchError, NetlistError, soa.SoaError, maxrate.RateError) as error:
         print(f"cml_buffer: {error}", file=sys.stderr)
         return 1
+    results = [(label, result) for label, _, result in measured]
     swing, delay, current, rate = worst_of([r for _, r in results])
     print(f"swing_mv = {swing * 1e3:.6g}")
     print(f"delay_ps = {delay * 1e12:.6g}")
     print(f"i_supply_ma = {current * 1e3:.6g}")
     print(f"max_rate_gbps = {rate}")
     print(f"soa_margin_v = {worst[4]:.6g}")
-    for label, r in results:
-        top = " (the top of the search)" if min(r["rates"]) == RATES[1] else ""
-        large = f"at least {r['rates'][0]}" if r["large_passed"] else f"{r['rates'][1]}"
+    corner = results[0][1]["rates"][0]
+    for index, (label, r) in enumerate(results):
+        words = []
+        for amplitude, reached in zip((SMALL, LARGE), r["rates"]):
+            if index == 0 and amplitude == SMALL:
+                how = f"{reached} Gb/s, searched" + (" (the top of the search)" if reached == RATES[1] else "")
+            elif reached == corner:
+                how = f"at least {reached} Gb/s, checked at the corner's rate"
+            else:
+                how = f"{reached} Gb/s, searched below the corner's rate"
+            words.append(f"at {amplitude * 1e3:.0f} mV {how}")
         print(f"* {label}: swing {r['swing'] * 1e3:.1f} mV, delay {r['delay'] * 1e12:.2f} ps, "
-              f"current {r['current'] * 1e3:.3f} mA, rate {r['rates'][0]} Gb/s at 200 mV{top} and "
-              f"{large} at 1200 mV")
-    print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V; {runner.count} runs")
+              f"current {r['current'] * 1e3:.3f} mA; " + "; ".join(words))
+    print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V; "
+          f"{runner.count} runs, {len(tried)} of them PRBS7")
     return 0
 
 

@@ -15,6 +15,12 @@ Any wrong bit fails the rate, whatever the eye shows. The maximum rate is
 the highest whole rate in Gb/s that passes, found by bisection between a
 rate that must pass and the top of the search; a lowest rate that fails is
 an error, not a figure.
+
+Over several points (steps of supply and temperature, amplitudes), the
+search runs once, at the corner's own point; every other point runs one
+PRBS7 at that rate and is searched below it only where it fails. Where
+pass or fail is monotonic in rate, the least rate is the one that a search
+at every point would find.
 """
 
 import math
@@ -124,3 +130,31 @@ def maximum(passes, low, high):
         else:
             bad = mid
     return good, tried
+
+
+def worst_rate(passes, points, low, high):
+    """The least maximum rate over points, the first being the corner's own:
+    searched there between low and high, then checked once at every other
+    point and searched below that rate where it fails. passes(rate, point)
+    judges one run. Returns the worst rate, {point: rate} and the
+    (point, rate) pairs tried."""
+    if not points:
+        raise RateError("the search needs at least one point")
+    if len(set(points)) != len(points):
+        raise RateError("the points of the search repeat")
+    tried = []
+
+    def trial(point, rate):
+        tried.append((point, rate))
+        return passes(rate, point)
+
+    corner = maximum(lambda rate: trial(points[0], rate), low, high)[0]
+    rates = {points[0]: corner}
+    for point in points[1:]:
+        if trial(point, corner):
+            rates[point] = corner
+        elif corner == low:
+            raise RateError(f"the lowest rate of the search, {low} Gb/s, does not pass at {point}")
+        else:
+            rates[point] = maximum(lambda rate: trial(point, rate), low, corner - 1)[0]
+    return min(rates.values()), rates, tried

@@ -156,7 +156,7 @@ The plan for the step after the first release's cells was read against the requi
      - Two stacked followers with collectors on iovdd put 1.65 to 1.98 V on the lower follower's Vce at every corner, and sources mirrored from the bias track keep 0.1 to 0.27 V of headroom.
      - serious
      - One follower a side, or the second follower's collector on the first one's emitter; sources biased apart where needed; a Vce and headroom budget before layout.
-     - Not covered yet: bovra_cml_to_cmos and its bench (pending rows cml_to_cmos_*).
+     - The level shift is one follower a side over a resistor, with sinks biased apart from the bias track through an hv PMOS mirror. Its budget (datasheet, `make review` on 057a680) gives at most 1.20 V of follower Vce and at least 0.17 V of source headroom at 3.0 V and -40 C and at 3.6 V and 125 C. The converter's 1.2 V stages, cell and bench are not built (pending rows cml_to_cmos_*).
    * - R3-4
      - bovra_filler_10 and bovra_corner have ports but no Verilog and no bench, so the logic check stops on them, and one fixed filler track set fits no place in the slice.
      - serious
@@ -166,5 +166,5 @@ The plan for the step after the first release's cells was read against the requi
      - CI took 1300 s on two cores with seven cells, the spec check 960 s of it, over the share planned for all benches.
      - serious
      - Bisect once in each corner and check every other step and amplitude with one PRBS7 at that rate; re-split the budget from measured items.
-     - The CI budget note holds the CI run's items on two cores. cml_buffer's bisection is not changed yet (the converter's issue).
+     - cml_buffer bisects once in each corner, at the corner itself at 200 mV, and checks every step and the 1200 mV input with one PRBS7 at that rate, bisecting below it only where one fails (bovra.maxrate.worst_rate). Its figures did not change at any corner. The CI budget note holds the CI run's items on two cores.
 

@@ -124,3 +124,16 @@ def test_bias_netlist_follows_the_buffer_netlist(tmp_path):
     extracted = bench.bias_netlist("* The cells of bench cml_buffer\n* bovra_cml_buffer, extracted by Magic\n", tmp_path)
     assert extracted == tmp_path / "bias" / "bovra_cml_bias.spice"
     assert extracted.is_file()
+
+
+def test_unset_folder_fails(tmp_path, monkeypatch, capsys):
+    # every file is there and the current folder exists, so only the variable can stop it
+    netlist = Path(__file__).resolve().parents[1] / "schematic" / "bovra_cml_buffer.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("tt"))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert bench.main(["--nominal-only"]) == 1
+    assert "SIGNOFF_DIR names no folder" in capsys.readouterr().err

@@ -156,3 +156,55 @@ def test_bisection_fails_when_the_lowest_rate_fails():
 def test_bisection_needs_whole_rates(low, high):
     with pytest.raises(maxrate.RateError):
         maxrate.maximum(lambda r: True, low, high)
+
+
+# WORST RATE OVER POINTS
+def limits(**highest):
+    """passes(rate, point) for points that pass up to their own rate."""
+    return lambda rate, point: rate <= highest[point]
+
+
+def rates_tried(tried, point):
+    return [rate for where, rate in tried if where == point]
+
+
+def test_point_failing_at_the_corner_rate_is_searched_down():
+    worst, rates, tried = maxrate.worst_rate(limits(corner=72, hot=65, cold=90), ["corner", "hot", "cold"], 1, 128)
+    assert worst == 65
+    assert rates == {"corner": 72, "hot": 65, "cold": 72}
+    assert rates_tried(tried, "hot")[:2] == [72, 1]
+    assert max(rates_tried(tried, "hot")[1:]) <= 71
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_of_two_other_points_in_both_orders(order):
+    points = ["corner"] + ["slow", "slower"][::order]
+    worst, rates, _ = maxrate.worst_rate(limits(corner=72, slow=60, slower=50), points, 1, 128)
+    assert worst == 50
+    assert rates == {"corner": 72, "slow": 60, "slower": 50}
+
+
+@pytest.mark.parametrize("highest", [{"corner": 72, "dead": 0}, {"corner": 1, "dead": 0}])
+def test_point_failing_at_the_lowest_rate_raises(highest):
+    with pytest.raises(maxrate.RateError, match="lowest rate"):
+        maxrate.worst_rate(limits(**highest), ["corner", "dead"], 1, 128)
+
+
+def test_points_that_pass_run_one_trial_each():
+    points = ["corner", "hot", "cold", "low supply"]
+    worst, rates, tried = maxrate.worst_rate(limits(corner=27, hot=40, cold=27, **{"low supply": 64}), points, 1, 64)
+    assert worst == 27 and set(rates.values()) == {27}
+    assert [t for t in tried if t[0] != "corner"] == [("hot", 27), ("cold", 27), ("low supply", 27)]
+
+
+def test_corner_point_alone_is_the_plain_search():
+    rate, plain = maxrate.maximum(lambda r: r <= 27, 1, 64)
+    worst, rates, tried = maxrate.worst_rate(limits(corner=27, hot=30), ["corner", "hot"], 1, 64)
+    assert rates["corner"] == rate == 27
+    assert rates_tried(tried, "corner") == plain
+
+
+@pytest.mark.parametrize("points", [[], ["corner", "corner"]])
+def test_points_empty_or_repeated_fail(points):
+    with pytest.raises(maxrate.RateError):
+        maxrate.worst_rate(lambda rate, point: True, points, 1, 64)

@@ -75,3 +75,18 @@ def test_clamp_instance():
         pad_path.clamp_instance(text + "x3 a b bovra_clamp_bus\n")
     with pytest.raises(pad_path.BenchError, match="holds 0"):
         pad_path.clamp_instance("x2 a b c bovra_pad_pair\n")
+
+
+@pytest.mark.parametrize("unset, message", [
+    ("SIGNOFF_DIR", "SIGNOFF_DIR names no folder"),
+    ("SIGNOFF_NETLIST", "SIGNOFF_NETLIST is not set"),
+])
+def test_unset_variable_fails(tmp_path, monkeypatch, capsys, unset, message):
+    # run from a folder that holds a netlist, so only the variable can stop it
+    (tmp_path / "bovra_slice.spice").write_text((CASES / "ladder.spice").read_text())
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "bovra_slice.spice"))
+    monkeypatch.delenv(unset)
+    assert pad_path.main([]) == 1
+    assert message in capsys.readouterr().err

@@ -308,13 +308,37 @@ Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6
 
 The cell is 20 um wide, 3600 um2; the extracted wiring is 210 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT. With the bias track from edge to edge and the shield tied, the bench figures came out as before to the digits given.
 
-Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s, by bisection, at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py at 200 mV; the 1200 mV input is then run at that rate and searched below it only if it fails there (it passed at every corner and step), so the figure is the lower of the two. The eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs and a 1200 mV square wave. Each corner and step is about twelve transients; a corner took 1.6 to 3.6 minutes here, unpinned. The operating points go straight into gmin stepping (ngspice's noopiter), since the first plain Newton step met a singular matrix at some steps and the log check fails any run that shows one.
+Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py. It is bisected once in each corner, at the corner itself at 200 mV. Every step and the 1200 mV input then run one PRBS7 at that rate, and a point that fails there is bisected below it (bovra.maxrate.worst_rate), so the figure is the least over the steps and both amplitudes wherever pass or fail is monotonic in rate. The eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs and a 1200 mV square wave. A corner takes 20 to 39 transients (36 to 60 when each step was bisected on its own). `signoff sim signoff/bovra.toml cml_buffer` gave the same five figures at every corner before and after this change, to every printed digit. The operating points go straight into gmin stepping (ngspice's noopiter), since the first plain Newton step met a singular matrix at some steps and the log check fails any run that shows one.
 
 Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics, with the bench at the corner alone: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against ngspice's own max measures of each HBT's Vce and Vbe on the 1200 mV square wave (within 0.01 V; a DC sweep of the input gives about 0.15 V more margin, as the square wave's 10 ps edges overshoot), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
 
 Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on its extraction, with bovra_cml_bias feeding it, at the four corners on a grid of three input slews (10, 30 and 60 ps, 20% to 80%, the library's slew thresholds) by three loads (5, 20 and 50 fF on each output). Each grid point is one ngspice run of two transients, each from the operating point with one edge of the complementary input ramps between vddio - 0.7 and vddio - 0.5 V, first inp rising and then inp falling. Each arc is timed pin by pin, as Liberty reads it: the delay from the related input pin's mid level to the output pin's 50% point, and the transition from 20% to 80%, both of the output pin's settled swing (its levels at the start of the two edges). Each run has a folder of its own under build/liberty/runs/CORNER with its own copy of the kit's start-up file, and two run side by side, one ngspice thread each. The library's voltage is the corner's vdd, with iovdd and iovss in its voltage map, as in the kit's sg13g2_io, and the LEF gives inp and inn as inputs and outp and outn as outputs. The files are written to build/liberty/bovra_CORNER.lib and compared with liberty/ by [[rebuilt]].
 
 signoff's liberty and arcs checks read the committed files through the corners' `lib` in signoff/bovra.toml and pass at all four corners. Every delay and slew table, at its grid point and at its bends, lies within 0.18 ps (1.1%) of signoff's own ngspice runs, against the 5% or 2 ps allowed. Before this, the characteriser ran the second edge 400 ps after the first and timed the crossing of the output pair. That edge started before the HBTs' self-heating had settled, and in a `signoff run --only liberty,arcs` on those files the rising delay from inn to outn at ss read 11.32 ps in the table against 13.29 ps from rest (1.97 ps of the 2 ps allowed). tests/test_charlib.py reads each file in OpenSTA with no warning, and takes the typical corner's middle point again in Python from the written waveforms of both edges, within 2% of each delay table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point.
+
+## bovra_cml_to_cmos (level shift budgeted, cell not drawn)
+
+The converter takes the buffer's outp and outn down from iovdd to the 1.2 V stages on vdd and vss. Its level shift is chosen and budgeted. The 1.2 V stages after it are not designed yet, so the cell, its schematic, LEF, Verilog, Liberty and bench do not exist and every cml_to_cmos row stands on the pending list.
+
+The level shift has one npn13G2 follower a side, collector on iovdd and base on outp or outn. A 1.5 kohm rppd (w 2 um, l 11.4 um) runs from each emitter down to the shifted node, and an sg13_lv_nmos sink (w 11 um, l 0.5 um) draws about 1 mA from it. The sinks cannot hang on the bias track: a bias-track mirror's emitter sits at 0.9 to 1.3 V, above the shifted node. They are biased apart from it instead. An npn13G2 on the bias track (emitter rppd w 0.5 um, l 32 um) draws its current through an sg13_hv_pmos diode, a second sg13_hv_pmos (both w 10 um, l 0.5 um) mirrors it into an sg13_lv_nmos diode, and the sinks copy that diode. The sink current then follows iovdd less Vbe, as the buffer's own common mode does, so the shift grows with iovdd and the shifted common mode moves much less than iovdd. Unlike a resistive divider, the shift keeps the buffer's whole swing.
+
+Two followers stacked with collectors on iovdd, the second review's stand-in, put 1.65 to 1.98 V on the lower follower's Vce. One follower a side keeps every Vce well under 1.6 V. The budget below is the worst over the ss, tt and ff models and four static inputs to the buffer (-600, -100, 100 and 600 mV), with the buffer and bias cell as schematics. The figures come from `make review` (benches/review/cml_to_cmos_budget.py) on commit 057a680. Headroom is a source's drain-to-source voltage less the model's saturation voltage (vdss).
+
+| device | 3.0 V, -40 C | 3.6 V, 125 C | limit |
+|---|---|---|---|
+| follower npn13G2, largest Vce | 1.20 V | 1.16 V | 1.6 V |
+| bias-track npn13G2, Vce | 0.99 V | 1.23 V | 1.6 V |
+| sg13_hv_pmos diode, least headroom | 0.73 V | 0.63 V | above 0 |
+| sg13_hv_pmos mirror, least headroom | 1.97 V | 2.31 V | above 0 |
+| sg13_lv_nmos sink, least headroom | 0.17 V | 0.29 V | above 0 |
+| shifted common mode | 0.59 to 0.66 V | 0.97 to 1.01 V | 1.32 V on an lv gate |
+| level-shift current from iovdd | 2.05 mA | 2.50 mA | |
+
+The largest shifted level, about 1.01 V plus half the buffer's swing, stays below the 1.32 V that an sg13_lv gate may see. The stage that takes the shifted pair must work from a common mode of 0.59 to 1.01 V on a vdd of 1.08 to 1.32 V.
+
+### The 1.32 V limit of the 1.2 V devices
+
+Every 1.2 V CMOS output passes its rails for a moment on each edge, as the input couples through the gate-drain capacitance. At ff, -40 C and vdd = 1.32 V the kit's own sg13g2_buf_4, driven by an sg13g2_inv_2 and loaded with 20 fF, takes its inner node 0.10 V above vdd and 0.08 V below vss, and its output 0.064 V above and 0.039 V below (benches/review/lv_rail_overshoot.sp, `make review` on commit 057a680). Its devices therefore see up to 1.42 V between two terminals against the plan's 1.32 V for sg13_lv devices. A converter whose output stage is sg13_lv will read a negative soa_margin_v at the vdd = 1.32 V step of ff and ffhot unless its edges are slowed or its output stage uses sg13_hv devices. This is recorded on the pending row cml_to_cmos_soa.
 
 ## Rules for parts not built yet
 
