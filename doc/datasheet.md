@@ -320,7 +320,7 @@ signoff's liberty and arcs checks read the committed files through the corners' 
 
 The converter takes the buffer's outp and outn down from iovdd to the 1.2 V stages on vdd and vss. Its level shift is chosen and budgeted. The 1.2 V stages after it are not designed yet, so the cell, its schematic, LEF, Verilog, Liberty and bench do not exist and every cml_to_cmos row stands on the pending list.
 
-The level shift has one npn13G2 follower a side, collector on iovdd and base on outp or outn. A 1.5 kohm rppd (w 2 um, l 11.4 um) runs from each emitter down to the shifted node, and an sg13_lv_nmos sink (w 11 um, l 0.5 um) draws about 1 mA from it. The sinks cannot hang on the bias track: a bias-track mirror's emitter sits at 0.9 to 1.3 V, above the shifted node. They are biased apart from it instead. An npn13G2 on the bias track (emitter rppd w 0.5 um, l 32 um) draws its current through an sg13_hv_pmos diode, a second sg13_hv_pmos (both w 10 um, l 0.5 um) mirrors it into an sg13_lv_nmos diode, and the sinks copy that diode. The sink current then follows iovdd less Vbe, as the buffer's own common mode does, so the shift grows with iovdd and the shifted common mode moves much less than iovdd. Unlike a resistive divider, the shift keeps the buffer's whole swing.
+The level shift has one npn13G2 follower a side, collector on iovdd and base on outp or outn. A 1.5 kohm rppd (w 2 um, l 11.4 um) runs from each emitter down to the shifted node, and an sg13_lv_nmos sink (w 11 um, l 0.5 um) draws about 1 mA from it. The sinks cannot hang on the bias track: a bias-track mirror's emitter sits at 0.9 to 1.3 V, above the shifted node. They are biased apart from it instead. An npn13G2 on the bias track (emitter rppd w 0.5 um, l 32 um) draws its current through an sg13_hv_pmos diode, a second sg13_hv_pmos (both w 10 um, l 0.5 um) mirrors it into an sg13_lv_nmos diode, and the sinks copy that diode. The sink current then follows iovdd less Vbe, so the shift grows with iovdd, and between the two conditions below the shifted common mode moves by 0.42 V against 0.6 V of iovdd, although Vbe falls with temperature as well. Unlike a resistive divider, the shift keeps the buffer's whole swing.
 
 Two followers stacked with collectors on iovdd, the second review's stand-in, put 1.65 to 1.98 V on the lower follower's Vce. One follower a side keeps every Vce well under 1.6 V. The budget below is the worst over the ss, tt and ff models and four static inputs to the buffer (-600, -100, 100 and 600 mV), with the buffer and bias cell as schematics. The figures come from `make review` (benches/review/cml_to_cmos_budget.py) on commit 057a680. Headroom is a source's drain-to-source voltage less the model's saturation voltage (vdss).
 
