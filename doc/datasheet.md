@@ -322,7 +322,7 @@ The converter takes the buffer's outp and outn down from iovdd to the 1.2 V stag
 
 The level shift has one npn13G2 follower a side, collector on iovdd and base on outp or outn. A 1.5 kohm rppd (w 2 um, l 11.4 um) runs from each emitter down to the shifted node, and an sg13_lv_nmos sink (w 11 um, l 0.5 um) draws about 1 mA from it. The sinks cannot hang on the bias track: a bias-track mirror's emitter sits at 0.9 to 1.3 V, above the shifted node. They are biased apart from it instead. An npn13G2 on the bias track (emitter rppd w 0.5 um, l 32 um) draws its current through an sg13_hv_pmos diode, a second sg13_hv_pmos (both w 10 um, l 0.5 um) mirrors it into an sg13_lv_nmos diode, and the sinks copy that diode. The sink current then follows iovdd less Vbe, so the shift grows with iovdd, and between the two conditions below the shifted common mode moves by 0.42 V against 0.6 V of iovdd, although Vbe falls with temperature as well. Unlike a resistive divider, the shift keeps the buffer's whole swing.
 
-Two followers stacked with collectors on iovdd, the second review's stand-in, put 1.65 to 1.98 V on the lower follower's Vce. One follower a side keeps every Vce well under 1.6 V. The budget below is the worst over the ss, tt and ff models and four static inputs to the buffer (-600, -100, 100 and 600 mV), with the buffer and bias cell as schematics. The figures come from `make review` (benches/review/cml_to_cmos_budget.py) on commit 057a680. Headroom is a source's drain-to-source voltage less the model's saturation voltage (vdss).
+Two followers stacked with collectors on iovdd, as in the second review's stand-in, put 1.65 to 1.98 V on the lower follower's Vce (third review, R3-3). One follower a side keeps every Vce well under 1.6 V. The budget below is the worst over the ss, tt and ff models and four static inputs to the buffer (-600, -100, 100 and 600 mV), with the buffer and bias cell as schematics. The figures come from `make review` (benches/review/cml_to_cmos_budget.py) on commit 057a680. Headroom is a source's drain-to-source voltage less the model's saturation voltage (vdss).
 
 | device | 3.0 V, -40 C | 3.6 V, 125 C | limit |
 |---|---|---|---|
@@ -338,7 +338,7 @@ The largest shifted level, about 1.01 V plus half the buffer's swing, stays belo
 
 ### The 1.32 V limit of the 1.2 V devices
 
-Every 1.2 V CMOS output passes its rails for a moment on each edge, as the input couples through the gate-drain capacitance. At ff, -40 C and vdd = 1.32 V the kit's own sg13g2_buf_4, driven by an sg13g2_inv_2 and loaded with 20 fF, takes its inner node 0.10 V above vdd and 0.08 V below vss, and its output 0.064 V above and 0.039 V below (benches/review/lv_rail_overshoot.sp, `make review` on commit 057a680). Its devices therefore see up to 1.42 V between two terminals against the plan's 1.32 V for sg13_lv devices. A converter whose output stage is sg13_lv will read a negative soa_margin_v at the vdd = 1.32 V step of ff and ffhot unless its edges are slowed or its output stage uses sg13_hv devices. This is recorded on the pending row cml_to_cmos_soa.
+A 1.2 V CMOS output passes its rails for a moment on its edges, as the input couples through the gate-drain capacitance. At ff, -40 C and vdd = 1.32 V the kit's own sg13g2_buf_4, driven by an sg13g2_inv_2 and loaded with 20 fF, takes its inner node 0.10 V above vdd and 0.08 V below vss, and its output 0.064 V above and 0.039 V below (benches/review/lv_rail_overshoot.sp, `make review` on commit 057a680). Its devices therefore see up to 1.42 V between two terminals against the plan's 1.32 V for sg13_lv devices. A converter whose output stage is sg13_lv will read a negative soa_margin_v at the vdd = 1.32 V step of ff and ffhot unless its edges are slowed or its output stage uses sg13_hv devices. This is recorded on the pending row cml_to_cmos_soa.
 
 ## Rules for parts not built yet
 
