@@ -119,12 +119,12 @@ def figures(log):
 def run(args, env):
     netlist = Path(env.get("SIGNOFF_NETLIST", ""))
     header = Path(env.get("SIGNOFF_HEADER", ""))
-    folder = Path(env.get("SIGNOFF_DIR", ""))
+    folder = spice.signoff_dir(env)
     for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):
         if not str(path) or not path.is_file():
             raise BenchError(f"{name} names no file: {path}")
-    if not str(folder) or not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR names no folder: {folder}")
+    if folder is None:
+        raise BenchError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
 
     ports, body = subckt(netlist.read_text(), args.cell)
     if args.rail not in ports:

@@ -281,10 +281,9 @@ def main(arguments=None):
     args = parser.parse_args(arguments)
     env = os.environ
     try:
-        # Path("") reads as the current folder, so the folder is checked as text
-        if not env.get("SIGNOFF_DIR") or not Path(env["SIGNOFF_DIR"]).is_dir():
+        folder = spice.signoff_dir(env)
+        if folder is None:
             raise BenchError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
-        folder = Path(env["SIGNOFF_DIR"])
         netlist = Path(env.get("SIGNOFF_NETLIST", ""))
         header = Path(env.get("SIGNOFF_HEADER", ""))
         for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):

@@ -17,6 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from bovra import spice  # noqa: E402
 from bovra.netlist import NetlistError, on_net, split_instance, subckt, value  # noqa: E402
 
 CELL = "bovra_pad_pair"
@@ -59,10 +60,12 @@ def smallest(netlist_text):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    path = folder / "cells.spice"
+    folder = spice.signoff_dir()
     try:
-        if not str(folder) or not path.is_file():
+        if folder is None:
+            raise NetlistError(f"SIGNOFF_DIR names no folder: {os.environ.get('SIGNOFF_DIR', '')!r}")
+        path = folder / "cells.spice"
+        if not path.is_file():
             raise NetlistError(f"{path}: no extracted netlist")
         perimeter = smallest(path.read_text())
     except NetlistError as error:

@@ -157,15 +157,14 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--schematic", default=str(ROOT / "build" / "schematic" / f"{ARRAY}.spice"))
     args = parser.parse_args(arguments)
-    # Path("") reads as the current folder, so the variables are checked as text
-    folder = os.environ.get("SIGNOFF_DIR", "")
+    folder = spice.signoff_dir()
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     try:
-        if not folder or not Path(folder).is_dir():
-            raise BenchError(f"SIGNOFF_DIR names no folder: {folder!r}")
+        if folder is None:
+            raise BenchError(f"SIGNOFF_DIR names no folder: {os.environ.get('SIGNOFF_DIR', '')!r}")
         if not netlist:
             raise BenchError("SIGNOFF_NETLIST is not set")
-        figures = measure(Path(folder).resolve(), Path(netlist), Path(args.schematic))
+        figures = measure(folder.resolve(), Path(netlist), Path(args.schematic))
     except (BenchError, NetlistError) as error:
         print(f"pad_path: {error}", file=sys.stderr)
         return 1

@@ -127,10 +127,10 @@ def main(arguments=None):
             temp = float(spice.corner(args.corner)["temp"])
             build = kit_circuit
         else:
-            # Path("") is the current folder, so an unset variable is caught before it
-            if not env.get("SIGNOFF_DIR") or not Path(env["SIGNOFF_DIR"]).is_dir():
+            folder = spice.signoff_dir(env)
+            if folder is None:
                 raise zap.ZapError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
-            folder = Path(env["SIGNOFF_DIR"]).resolve()
+            folder = folder.resolve()
             header = Path(env.get("SIGNOFF_HEADER", ""))
             netlist = Path(env.get("SIGNOFF_NETLIST", ""))
             try:

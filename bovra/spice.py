@@ -63,6 +63,14 @@ def figures(log):
     return found
 
 
+def signoff_dir(env=None):
+    """The run folder that signoff names in SIGNOFF_DIR, or None when it is
+    unset or not a folder. Path("") would read as the current folder."""
+    env = os.environ if env is None else env
+    value = env.get("SIGNOFF_DIR", "")
+    return Path(value) if value and Path(value).is_dir() else None
+
+
 def prepare(folder):
     """The kit's ngspice start-up file, which loads its compiled models."""
     source = models().parent / ".spiceinit"

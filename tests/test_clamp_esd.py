@@ -87,6 +87,18 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     assert "SIGNOFF_NETLIST names no file" in capsys.readouterr().err
 
 
+def test_unset_folder_fails(tmp_path, monkeypatch, capsys):
+    # netlist and header are there and the current folder exists, so only the variable can stop it
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("tt"))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "schematic" / "bovra_clamp_lv.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert clamp_esd.main(ARGS) == 1
+    assert "SIGNOFF_DIR names no folder" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("cell, rail, family, volts, instance", [
     ("bovra_clamp_lv", "vdd", "lv", 3.0, "xdut 0 0 vdd 0 bovra_clamp_lv"),
     ("bovra_clamp_hv", "iovdd", "hv", 6.0, "xdut iovdd 0 0 0 bovra_clamp_hv"),

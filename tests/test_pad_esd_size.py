@@ -59,3 +59,13 @@ def test_prints_the_figure(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0
     assert result.stdout.strip() == "perimeter_um = 58.28"
+
+
+def test_unset_folder_fails(tmp_path):
+    # the current folder holds a good netlist, so only the variable can stop it
+    (tmp_path / "cells.spice").write_text((CASES / "good.spice").read_text())
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=env, cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR names no folder" in result.stderr
+    assert "perimeter_um" not in result.stdout

@@ -94,3 +94,11 @@ def test_a_kit_without_a_start_up_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError, match="no ngspice start-up file"):
         spice.ngspice(DIVIDER, tmp_path, "divider")
+
+
+def test_signoff_dir(tmp_path):
+    assert spice.signoff_dir({"SIGNOFF_DIR": str(tmp_path)}) == tmp_path
+    # an empty or missing value would read as the current folder
+    assert spice.signoff_dir({"SIGNOFF_DIR": ""}) is None
+    assert spice.signoff_dir({}) is None
+    assert spice.signoff_dir({"SIGNOFF_DIR": str(tmp_path / "absent")}) is None
