@@ -9,7 +9,9 @@ vio iovdd 0 {vddio}
 vcore vdd 0 {vdd}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let i_leak_na = -i(vbus) * 1e9
 echo "i_leak_na = $&i_leak_na"
 .endc

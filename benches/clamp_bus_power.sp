@@ -19,9 +19,12 @@ vslow vslow 0 pwl(0 0 {t_slow} {vddio})
 vfast vfast 0 pwl(0 0 {t_fast} {vddio})
 
 .control
+set filetype=ascii
 tran 200n 11u
+write soa_fast.raw
 meas tran trigger_10us_v max v(xfast.trig)
 tran 20u 1.1m
+write soa_slow.raw
 meas tran trigger_1ms_v max v(xslow.trig)
 .endc
 .end

@@ -6,6 +6,7 @@ holds the rail. Prints
 
     i_clamp_ma   current into the clamp devices' terminals on the rail at the end of the ramp
     i_drive_ma   peak current the driver sends into the clamp gate
+    soa_margin_v least margin of any device to its ESD limit (bovra/zap.py)
 
 Both are read from zero-volt sources that this script puts in series with
 those terminals, in a flat copy of the cell's netlist: the clamp devices are
@@ -26,7 +27,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bovra import spice  # noqa: E402
+from bovra import soa, spice, zap  # noqa: E402
 from bovra.netlist import NetlistError as BenchError, on_net, split_instance, subckt  # noqa: E402,F401
 
 NGSPICE_STEPS = 500
@@ -85,7 +86,7 @@ def deck(includes, ports, args, clamp, driver):
         f"rseries clamp_esd_src {args.rail} {args.series}",
     ]
     lines += [f"vgnd_{p} {p} 0 0" for p in others]
-    lines += [".control", f"tran {rise / NGSPICE_STEPS:.6g} {rise:.6g}"]
+    lines += [".control", "set filetype=ascii", f"tran {rise / NGSPICE_STEPS:.6g} {rise:.6g}", "write soa_esd.raw"]
     lines += current_sum("iclamp", clamp)
     lines += current_sum("idrive", driver, "-")
     lines += [
@@ -138,11 +139,24 @@ def run(args, env):
     others = folder / "clamp_esd_rest.spice"
     others.write_text(strip_cell(text, args.cell))
     text = deck([header.resolve(), others.resolve(), flat.resolve()], ports, args, clamp, driver)
+    raw = folder / "clamp_esd" / "soa_esd.raw"
+    raw.unlink(missing_ok=True)
     try:
         log = spice.ngspice(text, folder, "clamp_esd")
     except RuntimeError as error:
         raise BenchError(str(error)) from error
-    return figures(log)
+    clamp_ma, drive_ma = figures(log)
+    return clamp_ma, drive_ma, esd_margin(body, raw)
+
+
+def esd_margin(body, raw):
+    """The worst ESD row of the flat cell's devices, from the run's raw file."""
+    if not raw.is_file():
+        raise BenchError(f"{raw}: ngspice wrote no waveforms")
+    try:
+        return zap.worst(zap.deck_margins(soa.instances(body), soa.read_raw(raw.read_text())))
+    except (soa.SoaError, zap.ZapError) as error:
+        raise BenchError(str(error)) from None
 
 
 def strip_cell(text, cell):
@@ -175,12 +189,15 @@ def parse(arguments):
 def main(arguments=None):
     args = parse(arguments)
     try:
-        clamp_ma, drive_ma = run(args, os.environ)
+        clamp_ma, drive_ma, worst = run(args, os.environ)
     except BenchError as error:
         print(f"clamp_esd: {error}", file=sys.stderr)
         return 1
+    name, what, limit, peak, margin = worst
     print(f"i_clamp_ma = {clamp_ma:.6g}")
     print(f"i_drive_ma = {drive_ma:.6g}")
+    print(f"soa_margin_v = {margin:.6g}")
+    print(f"* worst: {name} {what} {peak:.4g} against {limit:g}")
     return 0
 
 

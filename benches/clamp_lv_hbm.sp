@@ -20,10 +20,12 @@ vfd fd 0 {vdd}
 vfg fg 0 0
 
 .control
+set filetype=ascii
 dc vfg 0 1.2 1m
 meas dc vth_v when i(vfd)=-6.54e-6
 set vth = $&vth_v
 tran 0.5n 2u
+write soa_zap.raw
 meas tran v_peak_v max v(vdd)
 meas tran t_off when v(xdut.trig)=$vth fall=last
 let on_time_ns = t_off * 1e9

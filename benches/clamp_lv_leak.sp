@@ -6,7 +6,9 @@ vcore vdd 0 {vdd}
 vio iovdd 0 {vddio}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let i_leak_na = -i(vcore) * 1e9
 echo "i_leak_na = $&i_leak_na"
 .endc

@@ -11,7 +11,9 @@ vcore vdd 0 {vdd}
 vesd esd 0 {vddio - 0.5}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let headroom = v(iovdd) - v(vcm)
 let vbias = v(bias)
 echo "vcm_headroom_v = $&headroom"

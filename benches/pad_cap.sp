@@ -6,6 +6,8 @@
 * imaginary part over 2 pi f is the capacitance: bond pad (models/
 * bovra_bondpad.lib), pad diodes and wiring. At 10 MHz the antenna
 * diodes' series resistance does not hide their junctions (DR-6).
+* The pad pair holds only diodes and rppd, which have no normal-operation
+* voltage limit, so the bench has no SOA margin.
 .param vcommon = {vddio - 0.65}
 
 xdut iovdd 0 vdd 0 esd padp padn inp inn bovra_pad_pair

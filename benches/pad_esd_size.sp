@@ -2,6 +2,8 @@
 
 * The deck only places the cell, so that its extracted netlist is written
 * into the run's folder; benches/pad_esd_size.py reads it there.
+* The pad pair holds only diodes and rppd, which have no normal-operation
+* voltage limit, so the bench has no SOA margin.
 xdut iovdd 0 vdd 0 esd padp padn inp inn bovra_pad_pair
 vio iovdd 0 {vddio}
 vcore vdd 0 {vdd}

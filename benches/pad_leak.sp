@@ -18,7 +18,9 @@ vinp inp 0 {vcommon}
 vinn inn 0 {vcommon}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let ip = abs(i(vp)) * 1e9
 let in = abs(i(vn)) * 1e9
 let vbus = v(esd)

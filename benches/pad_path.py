@@ -10,6 +10,9 @@ gives the path's resistance:
 
     r_path_ohm   printed once for padp and once for padn
 
+With every active device left out, the bench has no device with a voltage
+limit and prints no SOA margin.
+
 Run by signoff as a command bench; no corner bears on it (Magic's sheet
 resistances are nominal). Exits non-zero when a file or device is missing,
 ngspice fails, or a figure is not printed.

@@ -20,7 +20,9 @@ ip 0 padp {idiff}
 in padn 0 {idiff}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let rp = (v(padp) - v(vcm)) / @ip[dc]
 let rn = (v(vcm) - v(padn)) / @in[dc]
 let rdiff = rp + rn

@@ -9,9 +9,10 @@ least of them. Resistors, diodes and capacitors carry no limit in the plan
 and are listed as not judged.
 
 Waveforms come from ngspice's wrdata with wr_singlescale and wr_vecnames
-set: a header `time v(a) v(b) ...` and one row of numbers per time point.
-A device's node that has no waveform, an unknown model, an unreadable row
-or a bench with no judged device fails the check.
+set (a header `time v(a) v(b) ...` and one row of numbers per time point),
+or from an ASCII raw file that ngspice's write command leaves with
+filetype=ascii. A device's node that has no waveform, an unknown model, an
+unreadable row or a bench with no judged device fails the check.
 """
 
 import argparse
@@ -83,8 +84,63 @@ def read_waves(text):
     return waves
 
 
-def devices(body, prefix="", ports=(), outer=()):
-    """(name, model, {terminal: node}) of each X line with a limit or with none.
+def read_raw(text):
+    """Node voltages of one plot of an ngspice ASCII raw file: {node: values}."""
+    lines = text.splitlines()
+    fields = {}
+    index = 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, colon, rest = lines[index].partition(":")
+        if colon:
+            fields[key.strip().lower()] = rest.strip()
+        index += 1
+    if index == len(lines):
+        raise SoaError("the raw file has no variable list (write it with filetype=ascii)")
+    if fields.get("flags", "").split() != ["real"]:
+        raise SoaError(f"the raw file holds {fields.get('flags') or 'no flags'}, not one real plot")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SoaError("the raw file gives no count of variables or points") from None
+    names, kinds = [], []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise SoaError(f"unreadable variable line in the raw file: {line.strip()}")
+        names.append(words[1].lower())
+        kinds.append(words[2])
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or lines[index].strip() != "Values:":
+        raise SoaError("the raw file's variable list is cut short")
+    numbers = " ".join(lines[index + 1:]).split()
+    if len(numbers) != points * (count + 1):
+        raise SoaError(f"the raw file holds {len(numbers)} numbers, not {points * (count + 1)} for {points} points")
+    for name, kind in zip(names, kinds):
+        if kind == "voltage" and not (name.startswith("v(") and name.endswith(")")):
+            raise SoaError(f"the voltage {name} is not named v(node)")
+    waves = {name[2:-1]: [] for name, kind in zip(names, kinds) if kind == "voltage"}
+    if points < 1:
+        raise SoaError("the raw file holds no point")
+    if not waves:
+        raise SoaError("the raw file holds no node voltage")
+    for point in range(points):
+        row = numbers[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise SoaError(f"point {point} of the raw file is numbered {row[0]}")
+        for name, kind, word in zip(names, kinds, row[1:]):
+            try:
+                number = float(word)
+            except ValueError:
+                raise SoaError(f"point {point} of the raw file is not numbers") from None
+            if math.isnan(number) or math.isinf(number):
+                raise SoaError(f"point {point} of the raw file holds a value that is not finite")
+            if kind == "voltage":
+                waves[name[2:-1]].append(number)
+    return waves
+
+
+def instances(body, prefix="", ports=(), outer=()):
+    """(name, model in lower case, [nodes], [parameters]) of each X line.
     Inside an instance, a port's node is the outer node it is joined to and
     any other node is named with the instance's prefix, as ngspice names it."""
     if len(ports) != len(outer):
@@ -100,17 +156,25 @@ def devices(body, prefix="", ports=(), outer=()):
     for line in body:
         if line[0] not in "xX":
             continue
-        name, nodes, model, _ = split_instance(line)
-        model = model.lower()
+        name, nodes, model, params = split_instance(line)
+        found.append((prefix + name, model.lower(), [node(n) for n in nodes], params))
+    return found
+
+
+def devices(body, prefix="", ports=(), outer=()):
+    """(name, model, {terminal: node}) of each X line with a limit, or
+    (name, model, None) for one that the plan gives none."""
+    found = []
+    for name, model, nodes, _ in instances(body, prefix, ports, outer):
         if model in NOT_JUDGED:
-            found.append((prefix + name, model, None))
+            found.append((name, model, None))
             continue
         if model not in LIMITS:
             raise SoaError(f"{name}: no limits are known for model {model}")
         terminals, _ = LIMITS[model]
         if len(nodes) != len(terminals):
             raise SoaError(f"{name}: {model} has {len(nodes)} terminals, not {len(terminals)}")
-        found.append((prefix + name, model, {t: node(n) for t, n in zip(terminals, nodes)}))
+        found.append((name, model, dict(zip(terminals, nodes))))
     return found
 
 

@@ -314,6 +314,50 @@ def margins(flat, voltages, currents, temp):
     return rows
 
 
+def deck_margins(instances, waves):
+    """ESD rows of the devices in a deck bench, from node voltages alone:
+    gate oxide of each MOS, reverse junctions of each HBT, and each rppd's
+    current as its terminal voltage over its drawn resistance. An HBT's
+    current limit needs ammeters, which a deck does not place, so an HBT
+    fails here. instances as soa.instances gives them."""
+    rows = []
+
+    def peak(name, a, b, signed=False):
+        wave_a, wave_b = soa.wave(waves, a, name), soa.wave(waves, b, name)
+        if len(wave_a) != len(wave_b):
+            raise ZapError(f"{name}: the waveforms of {a} and {b} differ in length")
+        return max((x - y) if signed else abs(x - y) for x, y in zip(wave_a, wave_b))
+
+    for name, model, nodes, params in instances:
+        try:
+            if model in GATE_LIMIT:
+                if len(nodes) != 4:
+                    raise ZapError(f"{name}: {model} with {len(nodes)} nodes")
+                t = dict(zip("dgsb", nodes))
+                for other in "dsb":
+                    seen = peak(name, t["g"], t[other])
+                    rows.append((name, f"vg{other}", GATE_LIMIT[model], seen, GATE_LIMIT[model] - seen))
+            elif model == "rppd":
+                if len(nodes) != 3:
+                    raise ZapError(f"{name}: rppd with {len(nodes)} nodes")
+                given = params_of(params)
+                w, l = size_um(given, "w", name), size_um(given, "l", name)
+                if w <= 0 or l <= 0:
+                    raise ZapError(f"{name} has a strip of {w} by {l} um")
+                ohm, limit = rppd_ohm(w, l), RPPD_A_PER_UM * w
+                current = peak(name, nodes[0], nodes[1]) / ohm
+                rows.append((name, "current", limit, current, ohm * (limit - current)))
+            elif model == "npn13g2":
+                raise ZapError(f"{name}: an HBT's current under ESD needs the ammeters of a command bench")
+            elif model not in soa.NOT_JUDGED:
+                raise ZapError(f"{name}: no ESD limit is known for model {model}")
+        except soa.SoaError as error:
+            raise ZapError(str(error)) from None
+    if not rows:
+        raise ZapError("no device with an ESD limit in the bench")
+    return rows
+
+
 KINDS = {"gate oxide": ("vgd", "vgs", "vgb"), "HBT reverse junction": ("vbe reverse", "vbc reverse"),
          "HBT current": ("current per emitter",), "rppd current": ("current",)}
 

@@ -26,7 +26,7 @@ First review
      - A plain npn13G2 tail leaves the off-side pair transistor and the tail sharing the whole 3.6 V supply, 1.79 V Vce at ff and ffhot against vce_max 1.6 V.
      - serious
      - Degeneration and loads drop at least 0.8 V outside the two HBTs; vcm tracks iovdd and Vbe; SOA margin on every bench.
-     - bovra_cml_buffer's tail drops 0.45 of (iovdd - Vbe) in its emitter resistor, and bovra_cml_bias holds vcm at iovdd less 3/17 of it, so the off-side HBT's Vce stays under 1.6 V at -40 C and the tail's at 3.6 V. cml_buffer reports each HBT's margin (bovra/soa.py) over every run at 200 mV and 1200 mV: the least is 0.059 V, the pair device on inn at ff process and 125 C (``signoff sim`` on the extractions). R2-4 showed the 0.8 V rule alone was not enough.
+     - bovra_cml_buffer's tail drops 0.45 of (iovdd - Vbe) in its emitter resistor, and bovra_cml_bias holds vcm at iovdd less 3/17 of it, so the off-side HBT's Vce stays under 1.6 V at -40 C and the tail's at 3.6 V. cml_buffer reports each HBT's margin (bovra/soa.py) over every run at 200 mV and 1200 mV: the least is 0.059 V, the pair device on inn at ff process and 125 C (``signoff sim`` on the extractions). R2-4 showed the 0.8 V rule alone was not enough. Every other bench with a device that has a voltage limit now prints its margin too (datasheet, Safe operating area); three read just under 0 V at ff or ffhot, where vdd or vddio equals its devices' limit, and stay pending.
    * - DR-2
      - A pad-to-pad zap puts 3.6 to 3.8 V of reverse Vbe on the input HBTs, and the VBIC model shows no current.
      - serious

@@ -129,3 +129,50 @@ def test_command_prints_the_margin(capsys):
                      "--nodes", " ".join(OUTER), "--waves", str(CASES / "waves.txt")])
     assert code == 0
     assert capsys.readouterr().out.splitlines()[0].startswith("soa_margin_v = ")
+
+
+# ASCII RAW FILES
+
+def raw_text(name="tran.raw"):
+    return (CASES / name).read_text()
+
+
+def test_reads_a_transient_raw_file():
+    assert soa.read_raw(raw_text()) == {"vcc": [3.0, 3.3], "xdut.tail": [1.9, 2.0]}
+
+
+def test_reads_an_operating_point_raw_file():
+    assert soa.read_raw(raw_text("op.raw")) == {"vcc": [3.3], "xdut.tail": [1.8]}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("\nVariables:", "\nNames:"), "no variable list"),
+    (("Flags: real", "Flags: complex"), "not one real plot"),
+    (("No. Points: 2", "No. Points: two"), "no count"),
+    (("No. Points: 2", "No. Points: 3"), "numbers, not"),
+    (("\t3\tv(xdut.tail)", "\t4\tv(xdut.tail)"), "unreadable variable line"),
+    (("3.300000000000000e+00", "3.3volt"), "not numbers"),
+    (("3.300000000000000e+00", "nan"), "not finite"),
+    ((" 1\t1.0", " 7\t1.0"), "numbered 7"),
+    (("v(vcc)\tvoltage", "vcc\tvoltage"), "not named v"),
+])
+def test_garbled_raw_files_fail(change, message):
+    old, new = change
+    assert old in raw_text()
+    with pytest.raises(soa.SoaError, match=message):
+        soa.read_raw(raw_text().replace(old, new, 1))
+
+
+def test_raw_file_without_voltages_fails():
+    text = raw_text().replace("v(vcc)\tvoltage", "i(vcc)\tcurrent")
+    text = text.replace("v(xdut.tail)\tvoltage", "i(xdut.tail)\tcurrent")
+    with pytest.raises(soa.SoaError, match="no node voltage"):
+        soa.read_raw(text)
+
+
+def test_cut_raw_file_fails():
+    text = raw_text()
+    with pytest.raises(soa.SoaError):
+        soa.read_raw(text[:text.index("Values:")])
+    with pytest.raises(soa.SoaError, match="numbers, not"):
+        soa.read_raw(text[:-40])

@@ -269,3 +269,32 @@ def test_bench_with_a_garbled_temperature_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_TEMP", "warm")
     assert bench().main([]) == 1
+
+
+# DECK BENCHES
+
+def deck_devices(model="sg13_hv_nmos"):
+    return [("xdut.X1", model, ["d", "g", "0", "0"], ["w=1u", "l=0.45u"]),
+            ("xdut.X2", "dantenna", ["0", "d"], ["w=1u", "l=1u"])]
+
+
+@pytest.mark.parametrize("model, limit", [("sg13_hv_nmos", 6.0), ("sg13_lv_pmos", 3.0)])
+def test_deck_gate_limit_edges(model, limit):
+    for step in (0.01, -0.01):
+        rows = zap.deck_margins(deck_devices(model), {"d": [0.0, 0.0], "g": [0.0, limit + step]})
+        assert zap.worst(rows)[4] == pytest.approx(-step)
+
+
+def test_deck_without_a_judged_device_fails():
+    with pytest.raises(zap.ZapError, match="no device with an ESD limit"):
+        zap.deck_margins(deck_devices()[1:], {"d": [0.0]})
+
+
+def test_deck_with_an_unknown_model_fails():
+    with pytest.raises(zap.ZapError, match="no ESD limit is known"):
+        zap.deck_margins(deck_devices("jfetmodel"), {"d": [0.0], "g": [0.0]})
+
+
+def test_deck_with_a_missing_node_fails():
+    with pytest.raises(zap.ZapError, match="node g has no waveform"):
+        zap.deck_margins(deck_devices(), {"d": [0.0]})
