@@ -261,6 +261,38 @@ Before the secondary clamp was drawn, benches/review/zap_slice.sp (`make review`
 
 Point 6 shows that every zap runs its 300 ns with self-heating off. A zap that stops early reads lower voltages, so points 1, 2 and 7 understate what they would reach. Point 5, the first cell drawn with these sizes, kept the HBT under its limit but added 45 to 53 fF to each node; point 3's sizes are what fit in 30 fF.
 
+## Safe operating area
+
+Every bench with a device that has a voltage limit prints soa_margin_v, the least margin of any device of the cells it places, and each has a row at 0 V in signoff/bovra.toml. The power-up, leakage, termination and bias benches use the plan's normal-operation limits (1.32 V between any two terminals of an sg13_lv device, 3.6 V for sg13_hv, and 1.6 V Vce, 1.6 V Vbe and 5.1 V Vbc for npn13G2). The ESD ramp and HBM benches of the clamps use the ESD limits of the pad zaps (above). A deck bench writes its waveforms as ngspice ASCII raw files, and benches/soa_post.py, run by signoff after the deck, reads them with the run's deck and extracted netlist and judges every device of each instance of a cell. Devices that a deck places itself, such as the HBM decks' threshold finger, are bench parts and are not judged. Under ESD limits an rppd's current is its terminal voltage over its drawn resistance, and an HBT fails the script, as its current needs the ammeters of a command bench. clamp_esd judges its flattened cell in the same way.
+
+| bench | tt | ss | ff | ffhot | worst device |
+|---|---|---|---|---|---|
+| clamp_lv_esd | 2.070 | 2.002 | 2.115 | 2.125 | a gate to bulk |
+| clamp_lv_power | 0.120 | 0.240 | -0.00013 | 0.0000009 | keeper gate on det, to bulk |
+| clamp_lv_hbm | 0.829 | 0.291 | 1.129 | 0.845 | clamp gate to bulk |
+| clamp_lv_leak | 0.120 | 0.240 | 0.000000001 | 0.0000009 | a device across vdd |
+| clamp_hv_esd | 3.924 | 3.620 | 4.132 | 3.884 | a gate to bulk |
+| clamp_hv_power | 0.300 | 0.600 | -0.0023 | -0.00065 | detector capacitor, det to bulk |
+| clamp_hv_hbm | 1.962 | 1.393 | 2.396 | 1.919 | clamp gate to bulk |
+| clamp_hv_leak | 0.300 | 0.600 | 0.0000000000015 | 0.00000001 | a device across iovdd |
+| clamp_bus_esd | 3.943 | 3.639 | 4.151 | 3.903 | driver gate on det, to bulk |
+| clamp_bus_power | 0.781 | 0.962 | 0.630 | 0.470 | clamp device, gate to esd |
+| clamp_bus_hbm | 2.004 | 1.381 | 2.444 | 1.979 | clamp gate to bulk |
+| clamp_bus_leak | 0.300 | 0.600 | -0.0000000000044 | 0.00000004 | a device across iovdd |
+| termination | 0.950 | 1.250 | 0.650 | 0.650 | decoupling gate, vcm to iovss |
+| pad_leak | 0.761 | 0.962 | 0.563 | 0.470 | bus clamp device, drain on esd |
+| cml_bias | 0.347 | 0.444 | 0.279 | 0.413 | the buffer's pair device, Vce |
+| cml_buffer | 0.108 | 0.173 | 0.059 | 0.059 | see bovra_cml_buffer |
+| pad_zap | -4.21 | -3.86 | -3.87 | -4.24 | see Pad zaps |
+
+Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections.
+
+At ff and ffhot vdd is 1.32 V and vddio 3.6 V, each the limit of the devices on its rail, so a device across a rail has no margin at all, and the sign of the reading is set by the last digits of the solution or by a millivolt of overshoot. Three rows read below 0 and stay pending with these figures. clamp_lv_power's keeper gate settles 0.13 mV over vdd after the ramp. clamp_hv_power's detector node det rides 2.3 mV over iovdd as the 10 us ramp ends. clamp_bus_leak reads -4.4e-12 V, where the hv clamp's leakage bench reads +1.5e-12 V on the same corner. Meeting these rows needs the supply corners or the limits to leave a margin between them, and both are the specification's.
+
+The pad pair holds only diodes and rppd, which have no normal-operation voltage limit, so pad_cap, pad_esd_size and secondary_clamp have no SOA margin; their diodes are judged under zaps by pad_zap. pad_path leaves every active device out and has none either.
+
+Tests. tests/test_soa_post.py judges a small deck and netlist with each kind of limit, one voltage just inside and just past the hv limit, the worse of two raw files in either order, and a missing or garbled raw file, deck or netlist, which must fail. tests/test_soa_post_hand.py runs two benches at tt on the schematics: clamp_hv_leak's margin against 3.6 V less the 3.3 V across the clamp device (within 1 uV), and clamp_lv_hbm's against 3.0 V less an ngspice max measure of the clamp gate trig (within 1 mV).
+
 ## bovra_cml_bias
 
 The high-speed path's bias: the tail bias voltage on the bias track, and the input common mode on vcm. It sits between bovra_secondary_clamp and bovra_cml_buffer; the vcm track from bovra_termination ends in it and the bias track starts in it.
