@@ -1,12 +1,16 @@
-"""Liberty characteriser for bovra_cml_buffer.
+"""Liberty characteriser for bovra_cml_buffer and bovra_cml_to_cmos.
 
 For each corner of the specification, on the netlists that `signoff extract`
-writes, it runs ngspice once for each input slew and output load (three by
-three), one thread a run, several runs side by side, each in a folder of
-its own, and writes bovra_CORNER.lib. The buffer is fed by bovra_cml_bias;
-its inputs are driven as a complementary pair of straight ramps between the
-logic check's levels (vddio - 0.7 and vddio - 0.5), and each output carries
-the load.
+writes, it runs ngspice once for each cell, input slew and output load
+(three by three), one thread a run, several runs side by side, each in a
+folder of its own, and writes bovra_CORNER.lib; the converter is taken in
+with --converter only, as its static output at ff does not reach a rail at
+these input levels yet. The buffer
+is fed by bovra_cml_bias; its inputs are driven as a complementary pair of
+straight ramps between the logic check's levels (vddio - 0.7 and vddio -
+0.5), and each output carries the load. The converter's inputs are driven
+the same way between the buffer's output levels (vddio - 0.3 and vddio -
+0.02), and out carries the load.
 
 Each arc is timed pin by pin, as Liberty reads it: delay from the related
 input pin's mid level to the output pin's 50% point, and transition as 20%
@@ -25,6 +29,7 @@ from bovra import spice
 
 CELL = "bovra_cml_buffer"
 BIAS = "bovra_cml_bias"
+CONVERTER = "bovra_cml_to_cmos"
 CORNERS = ("tt", "ss", "ff", "ffhot")
 SLEWS_PS = (10.0, 30.0, 60.0)       # input 20% to 80% of the step, as the library declares
 LOADS_FF = (5.0, 20.0, 50.0)        # on each output
@@ -37,12 +42,18 @@ START_PS = 100.0
 STOP_PS = 400.0                     # from the edge to the end of each transient
 MEASURES = ("rise_delay", "fall_delay", "rise_delay_n", "fall_delay_n",
             "rise_tran", "fall_tran", "rise_tran_n", "fall_tran_n")
+CONVERTER_LOW = 0.35                # converter input levels below vddio
+CONVERTER_HIGH = 0.01
+CONVERTER_AREA = 5400.0
+CONVERTER_MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran")
 # each output's tables, from its own related pin: outp from inp, outn from inn
 TABLES = {
     "outp": {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
              "rise_transition": "rise_tran", "fall_transition": "fall_tran"},
     "outn": {"cell_rise": "rise_delay_n", "cell_fall": "fall_delay_n",
              "rise_transition": "rise_tran_n", "fall_transition": "fall_tran_n"},
+    "out": {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
+            "rise_transition": "rise_tran", "fall_transition": "fall_tran"},
 }
 
 
@@ -50,39 +61,44 @@ class CharError(Exception):
     pass
 
 
-def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
-    """A run at one grid point: two transients, each from the operating point
-    with one input edge at START_PS (inp rising and inn falling, then the
-    other way), with delay and transition measures for outp and outn, each
-    from its own input pin's mid level to its own 50% point."""
-    vddio = spice.corner(corner)["params"]["vddio"]
+def edge(first, second, slew_ps):
+    """A pwl from first to second: a straight ramp at START_PS, held past the stop."""
     ramp = slew_ps / 0.6 * 1e-12          # 0% to 100% from a 20%-80% slew
     t0 = START_PS * 1e-12
+    hold = t0 + STOP_PS * 1e-12 + 1e-9
+    return f"0 {first:.4f} {t0:.4e} {first:.4f} {t0 + ramp:.4e} {second:.4f} {hold:.4e} {second:.4f}"
+
+
+def timing(pin, source, middle, low, high, edges):
+    """Measures on the current plot; low and high are the pin's settled
+    levels, middle the source's mid level."""
+    lines = [
+        f"let {pin}20 = {low} + 0.2 * ({high} - {low})",
+        f"let {pin}50 = {low} + 0.5 * ({high} - {low})",
+        f"let {pin}80 = {low} + 0.8 * ({high} - {low})",
+    ]
+    for name, sense in edges:
+        if name.endswith("delay") or name.endswith("delay_n"):
+            lines.append(f"meas tran {name} trig v({source}) val={middle:.4f} {sense}=1 "
+                         f"targ v({pin}) val=$&{pin}50 {sense}=1")
+        else:
+            a, b = (20, 80) if sense == "rise" else (80, 20)
+            lines.append(f"meas tran {name} trig v({pin}) val=$&{pin}{a} {sense}=1 "
+                         f"targ v({pin}) val=$&{pin}{b} {sense}=1")
+    return lines
+
+
+def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
+    """A run of the buffer at one grid point: two transients, each from the
+    operating point with one input edge at START_PS (inp rising and inn
+    falling, then the other way), with delay and transition measures for
+    outp and outn, each from its own input pin's mid level to its own 50%
+    point."""
+    vddio = spice.corner(corner)["params"]["vddio"]
+    t0 = START_PS * 1e-12
     end = t0 + STOP_PS * 1e-12
-    hold = end + 1e-9                      # the sources hold past the stop
     lo, hi = vddio - LOW, vddio - HIGH
     middle = vddio - (LOW + HIGH) / 2
-
-    def edge(first, second):
-        return f"0 {first:.4f} {t0:.4e} {first:.4f} {t0 + ramp:.4e} {second:.4f} {hold:.4e} {second:.4f}"
-
-    def timing(pin, source, low, high, edges):
-        """Measures on the current plot; low and high are the pin's settled levels."""
-        lines = [
-            f"let {pin}20 = {low} + 0.2 * ({high} - {low})",
-            f"let {pin}50 = {low} + 0.5 * ({high} - {low})",
-            f"let {pin}80 = {low} + 0.8 * ({high} - {low})",
-        ]
-        for name, sense in edges:
-            if name.endswith("delay") or name.endswith("delay_n"):
-                lines.append(f"meas tran {name} trig v({source}) val={middle:.4f} {sense}=1 "
-                             f"targ v({pin}) val=$&{pin}50 {sense}=1")
-            else:
-                a, b = (20, 80) if sense == "rise" else (80, 20)
-                lines.append(f"meas tran {name} trig v({pin}) val=$&{pin}{a} {sense}=1 "
-                             f"targ v({pin}) val=$&{pin}{b} {sense}=1")
-        return lines
-
     lines = [
         f"* {CELL} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
         spice.header(corner).rstrip(),
@@ -93,8 +109,8 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
         "vio iovdd 0 {vddio}",
         "vcore vdd 0 {vdd}",
         "vesd esd 0 {vddio - 0.5}",
-        f"vinp inp 0 pwl({edge(lo, hi)})",
-        f"vinn inn 0 pwl({edge(hi, lo)})",
+        f"vinp inp 0 pwl({edge(lo, hi, slew_ps)})",
+        f"vinn inn 0 pwl({edge(hi, lo, slew_ps)})",
         f"cp outp 0 {load_ff}f",
         f"cn outn 0 {load_ff}f",
         ".control",
@@ -105,23 +121,60 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
         f"meas tran vol find v(outp) at={t0:.4e}",
         f"meas tran vohn find v(outn) at={t0:.4e}",
-        f"alter @vinp[pwl] = [ {edge(hi, lo)} ]",
-        f"alter @vinn[pwl] = [ {edge(lo, hi)} ]",
+        f"alter @vinp[pwl] = [ {edge(hi, lo, slew_ps)} ]",
+        f"alter @vinn[pwl] = [ {edge(lo, hi, slew_ps)} ]",
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
         f"meas tran voh find v(outp) at={t0:.4e}",
         f"meas tran voln find v(outn) at={t0:.4e}",
-        *timing("outp", "inp", "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
-        *timing("outn", "inn", "voln", "tran1.vohn", [("rise_delay_n", "rise"), ("rise_tran_n", "rise")]),
+        *timing("outp", "inp", middle, "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
+        *timing("outn", "inn", middle, "voln", "tran1.vohn", [("rise_delay_n", "rise"), ("rise_tran_n", "rise")]),
         "setplot tran1",
-        *timing("outp", "inp", "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
-        *timing("outn", "inn", "tran2.voln", "vohn", [("fall_delay_n", "fall"), ("fall_tran_n", "fall")]),
+        *timing("outp", "inp", middle, "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
+        *timing("outn", "inn", middle, "tran2.voln", "vohn", [("fall_delay_n", "fall"), ("fall_tran_n", "fall")]),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def measures(log):
+def converter_deck(corner, netlist, slew_ps, load_ff):
+    """A run of the converter at one grid point: as the buffer's, with outp
+    rising and outn falling first, and measures of out from outp."""
+    vddio = spice.corner(corner)["params"]["vddio"]
+    t0 = START_PS * 1e-12
+    end = t0 + STOP_PS * 1e-12
+    lo, hi = vddio - CONVERTER_LOW, vddio - CONVERTER_HIGH
+    middle = vddio - (CONVERTER_LOW + CONVERTER_HIGH) / 2
+    lines = [
+        f"* {CONVERTER} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
+        spice.header(corner).rstrip(),
+        f".include {netlist}",
+        f"xconv iovdd 0 vdd 0 esd bias outp outn out {CONVERTER}",
+        "vio iovdd 0 {vddio}",
+        "vcore vdd 0 {vdd}",
+        "vesd esd 0 {vddio - 0.5}",
+        "vbias bias 0 {vddio - 1.2}",
+        f"voutp outp 0 pwl({edge(lo, hi, slew_ps)})",
+        f"voutn outn 0 pwl({edge(hi, lo, slew_ps)})",
+        f"cout out 0 {load_ff}f",
+        ".control",
+        "option noinit",
+        f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
+        f"meas tran vol find v(out) at={t0:.4e}",
+        f"alter @voutp[pwl] = [ {edge(hi, lo, slew_ps)} ]",
+        f"alter @voutn[pwl] = [ {edge(lo, hi, slew_ps)} ]",
+        f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
+        f"meas tran voh find v(out) at={t0:.4e}",
+        *timing("out", "outp", middle, "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
+        "setplot tran1",
+        *timing("out", "outp", middle, "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measures(log, names=MEASURES):
     """The measures of a run's log, in seconds; any missing is an error."""
     try:
         spice.check(log, "a characterisation run")
@@ -130,12 +183,12 @@ def measures(log):
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) >= 3 and words[0] in MEASURES and words[1] == "=":
+        if len(words) >= 3 and words[0] in names and words[1] == "=":
             try:
                 found[words[0]] = float(words[2])
             except ValueError:
                 raise CharError(f"unreadable measure: {line.strip()}") from None
-    missing = [m for m in MEASURES if m not in found]
+    missing = [m for m in names if m not in found]
     if missing:
         raise CharError(f"the run measured no {', '.join(missing)}")
     for name, value in found.items():
@@ -145,13 +198,19 @@ def measures(log):
 
 
 def run_point(args):
-    corner, buffer_netlist, bias_netlist, slew, load, folder = args
-    name = f"{corner}_s{slew:g}_l{load:g}"
+    """One grid point of one cell: the buffer with netlists (buffer, bias),
+    the converter with (converter,)."""
+    cell, corner, netlists, slew, load, folder = args
+    if cell == CELL:
+        name, text, names = f"{corner}_s{slew:g}_l{load:g}", deck(corner, *netlists, slew, load), MEASURES
+    else:
+        name = f"{corner}_conv_s{slew:g}_l{load:g}"
+        text, names = converter_deck(corner, *netlists, slew, load), CONVERTER_MEASURES
     try:
-        log = spice.ngspice(deck(corner, buffer_netlist, bias_netlist, slew, load), folder, name)
+        log = spice.ngspice(text, folder, name)
     except RuntimeError as error:
         raise CharError(str(error)) from error
-    return (slew, load), measures(log)
+    return (cell, slew, load), measures(log, names)
 
 
 def table(values):
@@ -162,7 +221,7 @@ def table(values):
     return " \\\n            ".join(f'"{row}"' for row in rows)
 
 
-def arc(related, output, points):
+def arc(related, output, points, sense="positive_unate"):
     tables = []
     for group, key in TABLES[output].items():
         values = {p: m[key] for p, m in points.items()}
@@ -172,25 +231,78 @@ def arc(related, output, points):
 """)
     return f"""      timing () {{
         related_pin : "{related}" ;
-        timing_sense : positive_unate ;
+        timing_sense : {sense} ;
         timing_type : combinational ;
 {"".join(tables)}      }}
 """
 
 
-def liberty(corner, points):
+def converter_cell(points):
+    return f"""  cell ({CONVERTER}) {{
+    area : {CONVERTER_AREA} ;
+    pg_pin (iovdd) {{
+      pg_type : primary_power ;
+      voltage_name : iovdd ;
+    }}
+    pg_pin (iovss) {{
+      pg_type : primary_ground ;
+      voltage_name : iovss ;
+    }}
+    pg_pin (vdd) {{
+      pg_type : primary_power ;
+      voltage_name : vdd ;
+    }}
+    pg_pin (vss) {{
+      pg_type : primary_ground ;
+      voltage_name : vss ;
+    }}
+    pin (outp) {{
+      direction : input ;
+      input_voltage : cml_pair ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }}
+    pin (outn) {{
+      direction : input ;
+      input_voltage : cml_pair ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }}
+    pin (out) {{
+      direction : output ;
+      function : "outp" ;
+      related_power_pin : vdd ;
+      related_ground_pin : vss ;
+{arc("outp", "out", points)}    }}
+  }}
+"""
+
+
+def liberty(corner, points, converter_points=None):
+    """The library of one corner: the buffer from points, and the converter
+    from converter_points where given."""
     c = spice.corner(corner)
     vddio = c["params"]["vddio"]
     slews = ", ".join(f"{s / 1000:.4f}" for s in SLEWS_PS)
     loads = ", ".join(f"{load / 1000:.4f}" for load in LOADS_FF)
     lo, hi = vddio - LOW, vddio - HIGH
-    return f"""/* bovra_{corner}: Liberty view of bovra_cml_buffer at the specification's
+    pair = f"""  input_voltage (cml_pair) {{
+    vil : {vddio - CONVERTER_LOW:.3f} ;
+    vih : {vddio - CONVERTER_HIGH:.3f} ;
+    vimin : {vddio - CONVERTER_LOW:.3f} ;
+    vimax : {vddio - CONVERTER_HIGH:.3f} ;
+  }}
+""" if converter_points else ""
+    cells = "bovra_cml_buffer and bovra_cml_to_cmos" if converter_points else "bovra_cml_buffer"
+    netlists = "cells' extracted\n   netlists" if converter_points else "cell's extracted\n   netlist"
+    supplies = ("The buffer runs on iovdd, the\n   converter's output on vdd; the library's voltage is the corner's vdd, as\n"
+                "   in the kit's sg13g2_io." if converter_points else
+                "The cell runs on iovdd; the\n   library's voltage is the corner's vdd, as in the kit's sg13g2_io.")
+    return f"""/* bovra_{corner}: Liberty view of {cells} at the specification's
    corner {corner} ({c['process']}, iovdd {vddio} V, vdd {c['vdd']} V, {c['temp']} C).
-   Generated by bovra/charlib.py (make liberty) from the cell's extracted
-   netlist; do not edit. Delays run from the related input pin's mid level
+   Generated by bovra/charlib.py (make liberty) from the {netlists}; do not edit. Delays run from the related input pin's mid level
    to the output pin's 50% point, and transitions from 20% to 80%, both of
-   the output pin's own settled swing. The cell runs on iovdd; the
-   library's voltage is the corner's vdd, as in the kit's sg13g2_io. */
+   the output pin's own settled swing. {supplies} */
 library (bovra_{corner}) {{
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -226,7 +338,7 @@ library (bovra_{corner}) {{
     vimin : {lo:.3f} ;
     vimax : {hi:.3f} ;
   }}
-  lu_table_template (bovra_grid) {{
+{pair}  lu_table_template (bovra_grid) {{
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("{slews}") ;
@@ -267,21 +379,26 @@ library (bovra_{corner}) {{
       related_ground_pin : iovss ;
 {arc("inn", "outn", points)}    }}
   }}
-}}
+{converter_cell(converter_points) if converter_points else ""}}}
 """
 
 
-def characterise(corner, buffer_netlist, bias_netlist, folder, workers):
+def characterise(corner, buffer_netlist, bias_netlist, folder, workers, converter_netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
-    jobs = [(corner, buffer_netlist, bias_netlist, s, load, folder) for s in SLEWS_PS for load in LOADS_FF]
-    points = {}
+    grid = [(s, load) for s in SLEWS_PS for load in LOADS_FF]
+    jobs = [(CELL, corner, (buffer_netlist, bias_netlist), s, load, folder) for s, load in grid]
+    points = {CELL: {}}
+    if converter_netlist is not None:
+        jobs += [(CONVERTER, corner, (converter_netlist,), s, load, folder) for s, load in grid]
+        points[CONVERTER] = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        for key, found in pool.map(run_point, jobs):
-            points[key] = found
-    if len(points) != len(SLEWS_PS) * len(LOADS_FF):
-        raise CharError(f"{corner}: {len(points)} grid points measured, not {len(SLEWS_PS) * len(LOADS_FF)}")
-    return liberty(corner, points)
+        for (cell, slew, load), found in pool.map(run_point, jobs):
+            points[cell][slew, load] = found
+    for cell, found in points.items():
+        if len(found) != len(grid):
+            raise CharError(f"{corner}: {len(found)} grid points of {cell} measured, not {len(grid)}")
+    return liberty(corner, points[CELL], points.get(CONVERTER))
 
 
 def main(arguments=None):
@@ -291,6 +408,7 @@ def main(arguments=None):
     parser.add_argument("--work", required=True, help="folder for the runs")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--converter", action="store_true", help=f"characterise {CONVERTER} too")
     args = parser.parse_args(arguments)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -299,11 +417,14 @@ def main(arguments=None):
     status = 0
     for corner in args.corners:
         try:
-            netlists = [Path(args.netlists) / f"{name}.spice" for name in (CELL, BIAS)]
+            names = (CELL, BIAS, CONVERTER) if args.converter else (CELL, BIAS)
+            netlists = [Path(args.netlists) / f"{name}.spice" for name in names]
             for path in netlists:
                 if not path.is_file():
                     raise CharError(f"{path}: no extracted netlist")
-            text = characterise(corner, *[p.resolve() for p in netlists], Path(args.work) / corner, args.workers)
+            netlists = [p.resolve() for p in netlists]
+            text = characterise(corner, *netlists[:2], Path(args.work) / corner, args.workers,
+                                netlists[2] if args.converter else None)
         except CharError as error:
             print(f"charlib: {corner}: {error}", file=sys.stderr)
             status = 1

@@ -205,9 +205,10 @@ module BovraRing
   # Draws the ring rails and the cell's own tracks across `width`, less the
   # holes, and labels them at the left edge. A track that starts in this
   # cell is given in `starts` with its first x; it runs from there to the
-  # right edge and is labelled there. A rail piece that a hole splits stops
-  # the build.
-  def self.draw(layout, cell, width, holes = {}, starts: {})
+  # right edge and is labelled there. A track that ends in this cell is
+  # given in `ends` with its last x; it runs from the left edge to there.
+  # A rail piece that a hole splits stops the build.
+  def self.draw(layout, cell, width, holes = {}, starts: {}, ends: {})
     raise "width #{width} is not a whole number of #{PITCH} um" unless (width / PITCH).round * PITCH == width
     cell.shapes(layer(layout, "prBoundary")).insert(box(0, 0, width, DEPTH))
     RAILS.each do |net, metals, spans|
@@ -230,7 +231,7 @@ module BovraRing
     end
     tracks_of(cell.name).each do |track|
       TRACKS.fetch(track).each do |y0, y1|
-        full = RBA::Region.new(box(starts.fetch(track, 0), y0, width, y1))
+        full = RBA::Region.new(box(starts.fetch(track, 0), y0, ends.fetch(track, width), y1))
         cell.shapes(layer(layout, "TopMetal2")).insert(full)
         at = starts.key?(track) ? box(width - EDGE, y0, width, y1) : box(0, y0, EDGE, y1)
         pin(layout, cell, TRACK_NET[track], "TopMetal2", full, at.center)

@@ -84,8 +84,9 @@ def test_jobs_of_one_corner_run_in_different_folders(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "subprocess", SimpleNamespace(run=stand_in))
     corner = tmp_path / "tt"
-    charlib.characterise("tt", tmp_path / "buffer.spice", tmp_path / "bias.spice", corner, 2)
-    assert len(folders) == len(set(folders)) == len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
+    charlib.characterise("tt", tmp_path / "buffer.spice", tmp_path / "bias.spice", corner, 2,
+                         tmp_path / "converter.spice")
+    assert len(folders) == len(set(folders)) == 2 * len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
     for folder in folders:
         assert folder.parent == corner.resolve()
         assert (folder / ".spiceinit").read_bytes() == kit_start_up()
@@ -97,7 +98,7 @@ def test_two_workers_on_one_corner(tmp_path, monkeypatch):
     names and ports, with two runs side by side."""
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    for name in (charlib.CELL, charlib.BIAS):
+    for name in (charlib.CELL, charlib.BIAS, charlib.CONVERTER):
         shutil.copy(ROOT / "schematic" / f"{name}.spice", netlists / f"{name}.spice")
     runs = []
     ngspice = spice.ngspice
@@ -111,12 +112,12 @@ def test_two_workers_on_one_corner(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "ngspice", timed)
     out, work = tmp_path / "lib", tmp_path / "runs"
     assert charlib.main(["--netlists", str(netlists), "--out", str(out), "--work", str(work),
-                         "--workers", "2", "--corners", "tt"]) == 0
+                         "--workers", "2", "--corners", "tt", "--converter"]) == 0
 
     # side by side, each in its own folder with the whole start-up file
     assert any(a[0] < b[1] and b[0] < a[1] for a, b in itertools.combinations(runs, 2))
     folders = [folder for _, _, folder in runs]
-    assert len(folders) == len(set(folders)) == len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
+    assert len(folders) == len(set(folders)) == 2 * len(charlib.SLEWS_PS) * len(charlib.LOADS_FF)
     for folder in folders:
         assert folder.parent == (work / "tt").resolve()
         assert (folder / ".spiceinit").read_bytes() == kit_start_up()
@@ -124,7 +125,7 @@ def test_two_workers_on_one_corner(tmp_path, monkeypatch):
     # every point in every table
     text = (out / "bovra_tt.lib").read_text()
     tables = re.findall(r"values \((.*?)\) ;", text, re.S)
-    assert len(tables) == 2 * len(charlib.TABLES["outp"])
+    assert len(tables) == 3 * len(charlib.TABLES["outp"])
     for rows in tables:
         values = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', rows)]
         assert len(values) == len(charlib.SLEWS_PS)
@@ -211,3 +212,36 @@ def test_verilog_delays_fail_on_a_missing_arc(tmp_path):
 
 def test_verilog_delays_fail_on_a_missing_file(tmp_path):
     assert verilog_delays.main([str(tmp_path / "none.lib"), "-o", str(tmp_path / "v.v")]) == 1
+
+
+def both_cells():
+    """A library with the buffer's tables and the converter's, each of its own value."""
+    buffer = charlib.measures((CASES / "good.out").read_text())
+    points = {(s, load): buffer for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
+    converter = {name: 40e-12 + k * 1e-12 for k, name in enumerate(charlib.CONVERTER_MEASURES)}
+    return charlib.liberty("tt", points, {key: converter for key in points})
+
+
+def test_converter_arc_is_read_from_its_own_cell(tmp_path):
+    # the buffer's pin outp comes first in the file and must not be taken
+    (tmp_path / "both.lib").write_text(both_cells())
+    out = tmp_path / "c.v"
+    assert verilog_delays.main([str(tmp_path / "both.lib"), "-o", str(out), "--cell", "bovra_cml_to_cmos"]) == 0
+    assert "(outp => out) = (40.00, 41.00);" in out.read_text()
+
+
+def test_converter_without_its_cell_fails(tmp_path):
+    out = tmp_path / "c.v"
+    assert verilog_delays.main([str(ROOT / "liberty" / "bovra_tt.lib"), "-o", str(out), "--cell",
+                                "bovra_cml_to_cmos"]) == 1
+    assert not out.exists()
+
+
+def test_library_with_both_cells_reads_in_opensta(tmp_path):
+    (tmp_path / "both.lib").write_text(both_cells())
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {tmp_path / 'both.lib'}\nputs bovra-read-done\nexit\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "bovra-read-done" in log
+    assert not re.search(r"\b(Warning|Error)\b", log), log

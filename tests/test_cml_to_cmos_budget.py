@@ -40,6 +40,6 @@ def test_common_mode_range_in_both_orders(first, second):
 
 def test_missing_measure_fails():
     found = run()
-    del found["headroom_pmos_mirror"]
-    with pytest.raises(budget.BudgetError, match="headroom_pmos_mirror"):
+    del found["headroom_source"]
+    with pytest.raises(budget.BudgetError, match="headroom_source"):
         budget.fold({}, found, "a")

@@ -1,19 +1,20 @@
-"""Vce and headroom budget of the converter's level shift, on a stand-in.
+"""Vce and headroom budget of bovra_cml_to_cmos, on its schematic.
 
-One npn13G2 follower a side, a 1.5 kohm rppd from each emitter down to the
-shifted node, and an sg13_lv_nmos sink under each shifted node. The sinks
-are biased apart from the bias track: an npn13G2 on the bias track draws
-its current through an sg13_hv_pmos diode, which a second sg13_hv_pmos
-mirrors into an sg13_lv_nmos diode. The sink current then follows iovdd
-less Vbe, as the buffer's common mode does, so the shifted common mode
-moves by less than iovdd does and the full swing is kept. The buffer and
-its bias cell are their schematics, driven with a static differential
-input of -600, -100, 100 and 600 mV.
+The converter divides outp and outn to 0.85 of their level into an
+npn13G2 pair with a resistor tail and rppd loads on iovdd, follows the
+pair's collectors with an npn13G2 a side, and shifts each follower's
+emitter down through an rppd to a node that a degenerated sg13_lv_nmos
+sink holds; a loop sets the sinks' current so that the shifted nodes'
+common mode sits near the output inverter's trip point, through an
+sg13_lv_pmos source into the sinks' diode. The buffer and its bias cell
+are their schematics, driven with a static differential input of -600,
+-100, 100 and 600 mV.
 
-At 3.0 V and -40 C and at 3.6 V and 125 C, at the ss, tt and ff models,
-it prints each HBT's largest Vce, each source's least headroom (its
-drain-to-source voltage less the model's saturation voltage, vdss) and
-the range of the shifted common mode. Not a gate; `make review` runs it.
+At 3.0 V and -40 C and at 3.6 V and 125 C, at the ss, tt and ff models
+(each with its own vdd), it prints each HBT's largest Vce, each source's
+least headroom (its drain-to-source voltage less the model's saturation
+voltage, vdss), the range of the shifted common mode and the current from
+iovdd. Not a gate; `make review` runs it.
 """
 
 import argparse
@@ -28,51 +29,32 @@ CONDITIONS = ((3.0, -40.0), (3.6, 125.0))
 PROCESSES = ("ss", "tt", "ff")
 INPUTS = (-0.6, -0.1, 0.1, 0.6)
 
-FRONT = """
-.subckt shift iovdd iovss vss bias outp outn dp dn
-* followers and level-shift resistors
-XQF1 iovdd outp ep iovss npn13G2 Nx=1
-XQF2 iovdd outn en iovss npn13G2 Nx=1
-XRSP ep dp iovss rppd w=2u l=11.4u
-XRSN en dn iovss rppd w=2u l=11.4u
-* sinks
-XMSP dp nr vss vss sg13_lv_nmos w=11u l=0.5u
-XMSN dn nr vss vss sg13_lv_nmos w=11u l=0.5u
-* reference from the bias track
-XQR pr bias er iovss npn13G2 Nx=1
-XRER er iovss iovss rppd w=0.5u l=32u
-XMPR pr pr iovdd iovdd sg13_hv_pmos w=10u l=0.5u
-XMPM nr pr iovdd iovdd sg13_hv_pmos w=10u l=0.5u
-XMR nr nr vss vss sg13_lv_nmos w=1u l=0.5u
-.ends shift
-"""
-
 MEASURES = {
-    "vce_follower": "v(iovdd) - v(xs.ep)",
-    "vce_follower_n": "v(iovdd) - v(xs.en)",
-    "vce_reference": "v(xs.pr) - v(xs.er)",
-    "headroom_pmos_diode": "v(iovdd) - v(xs.pr) - @n.xs.xmpr.nsg13_hv_pmos[vdss]",
-    "headroom_pmos_mirror": "v(iovdd) - v(xs.nr) - @n.xs.xmpm.nsg13_hv_pmos[vdss]",
-    "headroom_sink": "v(dp) - @n.xs.xmsp.nsg13_lv_nmos[vdss]",
-    "headroom_sink_n": "v(dn) - @n.xs.xmsn.nsg13_lv_nmos[vdss]",
-    "common_mode": "(v(dp) + v(dn)) / 2",
+    "vce_pair": "v(xs.c1) - v(xs.et)",
+    "vce_pair_n": "v(xs.c2) - v(xs.et)",
+    "vce_follower": "v(iovdd) - v(xs.e1)",
+    "vce_follower_n": "v(iovdd) - v(xs.e2)",
+    "headroom_sink": "v(xs.d1) - v(xs.s1) - @n.xs.xms1.nsg13_lv_nmos[vdss]",
+    "headroom_sink_n": "v(xs.d2) - v(xs.s2) - @n.xs.xms2.nsg13_lv_nmos[vdss]",
+    "headroom_source": "v(vdd) - v(xs.kd) - @n.xs.xmc.nsg13_lv_pmos[vdss]",
+    "common_mode": "v(xs.g)",
     "current_ma": "i(vshift) * 1000",
 }
-GREATEST = {"vce_follower", "vce_reference", "current_ma"}
+GREATEST = {"vce_pair", "vce_follower", "current_ma"}
 
 
 def deck(process, vddio, temp, vin):
     corner = spice.corner(process)
     lines = [
-        f"* level-shift budget at {process}, {vddio} V, {temp} C, {vin} V in",
+        f"* converter budget at {process}, {vddio} V, {temp} C, {vin} V in",
         spice.header(process).rstrip(),
         f".include {ROOT / 'schematic' / 'bovra_cml_buffer.spice'}",
         f".include {ROOT / 'schematic' / 'bovra_cml_bias.spice'}",
-        FRONT,
+        f".include {ROOT / 'schematic' / 'bovra_cml_to_cmos.spice'}",
         "xbias iovdd 0 vdd 0 esd vcm bias inp inn bovra_cml_bias",
         "xbuf iovdd 0 vdd 0 esd bias outp outn inp inn bovra_cml_buffer",
         "vshift iovdd shiftsup 0",
-        "xs shiftsup 0 0 bias outp outn dp dn shift",
+        "xs shiftsup 0 vdd 0 esd bias outp outn out bovra_cml_to_cmos",
         f"vio iovdd 0 {vddio}",
         f"vcore vdd 0 {corner['vdd']}",
         f"vesd esd 0 {vddio - 0.5}",
