@@ -156,7 +156,7 @@ The plan for the step after the first release's cells was read against the requi
      - Two stacked followers with collectors on iovdd put 1.65 to 1.98 V on the lower follower's Vce at every corner, and sources mirrored from the bias track keep 0.1 to 0.27 V of headroom.
      - serious
      - One follower a side, or the second follower's collector on the first one's emitter; sources biased apart where needed; a Vce and headroom budget before layout.
-     - The level shift is one follower a side over a resistor, with sinks biased apart from the bias track through an hv PMOS mirror. Its budget (datasheet, `make review` on 057a680) gives at most 1.20 V of follower Vce and at least 0.17 V of source headroom at 3.0 V and -40 C and at 3.6 V and 125 C. The converter's 1.2 V stages, cell and bench are not built (pending rows cml_to_cmos_*).
+     - The converter as built has one follower a side over a resistor, after a gain pair whose bases sit on dividers to 0.85 of outp and outn, with degenerated sinks that a common-mode loop sets. Its budget (datasheet, bovra_cml_to_cmos) gives at most 1.46 V of pair Vce and 1.51 V of follower Vce at 3.0 V and -40 C and at 3.6 V and 125 C. The sinks and the loop's source run out of headroom at the extremes of the swing (-0.01 to -0.33 V), which the budget states; the bench's figures are in the datasheet, and those that miss stand on the pending list.
    * - R3-4
      - bovra_filler_10 and bovra_corner have ports but no Verilog and no bench, so the logic check stops on them, and one fixed filler track set fits no place in the slice.
      - serious
