@@ -36,16 +36,14 @@ not converge, or a figure cannot be measured.
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bovra import maxrate, soa, spice  # noqa: E402
+from bovra.cmlbench import BenchError, companion, read_table, signoff_inputs  # noqa: E402
 from bovra.netlist import NetlistError, subckt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "bovra_cml_buffer"
 BIAS = "bovra_cml_bias"
 SOURCE_OHM = 50
@@ -57,10 +55,6 @@ LARGE = 1.2
 RATES = (1, 128)     # Gb/s, bisection range
 STEP_VDDIO = (3.0, 3.6)
 STEP_TEMP = (-40.0, 125.0)
-
-
-class BenchError(Exception):
-    pass
 
 
 def circuit(includes, source, vddio=None):
@@ -158,22 +152,6 @@ class Runner:
             raise BenchError(str(error)) from error
         self.margins.append(waves)
         return table
-
-
-def read_table(text, columns):
-    """Columns of a wrdata file with one time column: (times, [values...])."""
-    lines = text.splitlines()
-    if not lines:
-        raise BenchError("a waveform file is empty")
-    rows = []
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) != columns + 1:
-            raise BenchError(f"a waveform row has {len(words)} columns, not {columns + 1}")
-        rows.append([float(w) for w in words])
-    if len(rows) < 2:
-        raise BenchError("a waveform holds fewer than two time points")
-    return [r[0] for r in rows], [[r[i + 1] for r in rows] for i in range(columns)]
 
 
 def crossing(times, values, start, rising):
@@ -279,22 +257,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--nominal-only", action="store_true", help="the corner alone, without the steps")
     args = parser.parse_args(arguments)
-    env = os.environ
     try:
-        folder = spice.signoff_dir(env)
-        if folder is None:
-            raise BenchError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
-        netlist = Path(env.get("SIGNOFF_NETLIST", ""))
-        header = Path(env.get("SIGNOFF_HEADER", ""))
-        for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):
-            if not str(path) or not path.is_file():
-                raise BenchError(f"{name} names no file: {path}")
-        folder = folder.resolve()
+        folder, netlist, header = signoff_inputs(os.environ)
         text = netlist.read_text()
-        bias = bias_netlist(text, folder)
+        bias = companion(BIAS, text, folder)
         ports = ["bufsup", "0", "vdd", "0", "esd", "bias", "outp", "outn", "inp", "inn"]
         found, nodes = soa_nodes(text, ports)
-        runner = Runner(folder, header.resolve(), netlist.resolve(), bias, nodes)
+        runner = Runner(folder, header, netlist, bias, nodes)
         measured = [(label, condition, measure(runner, condition))
                     for label, condition in conditions(args.nominal_only)]
         tried = rates(runner, measured)
@@ -325,19 +294,6 @@ def main(arguments=None):
     print(f"* least SOA margin: {worst[0]} {worst[1]} {worst[3]:.4g} V against {worst[2]} V; "
           f"{runner.count} runs, {len(tried)} of them PRBS7")
     return 0
-
-
-def bias_netlist(buffer_text, folder):
-    """The bias cell's netlist: extracted like the buffer's, or its schematic."""
-    if not re.search(r"extracted by Magic", "\n".join(buffer_text.splitlines()[:5])):
-        return (ROOT / "schematic" / f"{BIAS}.spice").resolve()
-    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", BIAS, "--out", str(folder / "bias_extract"),
-                             "--to", str(folder / "bias")], cwd=ROOT, capture_output=True, text=True)
-    (folder / "bias_extract.log").write_text(result.stdout + result.stderr)
-    path = folder / "bias" / f"{BIAS}.spice"
-    if result.returncode != 0 or not path.is_file():
-        raise BenchError(f"signoff extract of {BIAS} failed; see {folder / 'bias_extract.log'}")
-    return path
 
 
 if __name__ == "__main__":

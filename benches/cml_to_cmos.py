@@ -38,16 +38,14 @@ does not converge, or a figure cannot be measured.
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bovra import maxrate, soa, spice  # noqa: E402
+from bovra.cmlbench import BenchError, companion, read_table, signoff_inputs  # noqa: E402
 from bovra.netlist import NetlistError, subckt  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "bovra_cml_to_cmos"
 BUFFER = "bovra_cml_buffer"
 BIAS = "bovra_cml_bias"
@@ -65,10 +63,6 @@ TAIL = 0.3e-9        # s after the last bit, more than the delay from the source
 STEP_VDDIO = (3.0, 3.6)
 STEP_VDD = (1.08, 1.32)
 STEP_TEMP = (-40.0, 125.0)
-
-
-class BenchError(Exception):
-    pass
 
 
 # THE CIRCUIT
@@ -186,25 +180,6 @@ class Runner:
             raise BenchError(str(error)) from error
         return {"t": times, "out": out, "in": [p - n for p, n in zip(outp, outn)], "vd": vd,
                 "current": [a + b for a, b in zip(iio, idd)], "vdd": sum(vdd) / len(vdd)}
-
-
-def read_table(text, columns):
-    """Columns of a wrdata file with one time column: (times, [values...])."""
-    lines = text.splitlines()
-    if not lines:
-        raise BenchError("a waveform file is empty")
-    rows = []
-    for line in lines[1:]:
-        words = line.split()
-        if len(words) != columns + 1:
-            raise BenchError(f"a waveform row has {len(words)} columns, not {columns + 1}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise BenchError("a waveform row is not numbers") from None
-    if len(rows) < 2:
-        raise BenchError("a waveform holds fewer than two time points")
-    return [r[0] for r in rows], [[r[i + 1] for r in rows] for i in range(columns)]
 
 
 # MEASURES
@@ -349,38 +324,15 @@ def soa_nodes(netlist_text):
     return found, nodes
 
 
-def other_netlist(cell, own_text, folder):
-    """The netlist of the buffer or the bias cell: extracted like the
-    converter's, or its schematic."""
-    if not re.search(r"extracted by Magic", "\n".join(own_text.splitlines()[:5])):
-        return (ROOT / "schematic" / f"{cell}.spice").resolve()
-    result = subprocess.run(["signoff", "extract", "signoff/bovra.toml", cell, "--out", str(folder / f"{cell}_extract"),
-                             "--to", str(folder / cell)], cwd=ROOT, capture_output=True, text=True)
-    (folder / f"{cell}_extract.log").write_text(result.stdout + result.stderr)
-    path = folder / cell / f"{cell}.spice"
-    if result.returncode != 0 or not path.is_file():
-        raise BenchError(f"signoff extract of {cell} failed; see {folder / f'{cell}_extract.log'}")
-    return path
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--nominal-only", action="store_true", help="the corner alone, without the steps")
     args = parser.parse_args(arguments)
-    env = os.environ
     try:
-        folder = spice.signoff_dir(env)
-        if folder is None:
-            raise BenchError(f"SIGNOFF_DIR names no folder: {env.get('SIGNOFF_DIR', '')!r}")
-        netlist = Path(env.get("SIGNOFF_NETLIST", ""))
-        header = Path(env.get("SIGNOFF_HEADER", ""))
-        for name, path in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_HEADER", header)):
-            if not str(path) or not path.is_file():
-                raise BenchError(f"{name} names no file: {path}")
-        folder = folder.resolve()
+        folder, netlist, header = signoff_inputs(os.environ)
         text = netlist.read_text()
         found, nodes = soa_nodes(text)
-        includes = [header.resolve(), netlist.resolve()] + [other_netlist(c, text, folder) for c in (BUFFER, BIAS)]
+        includes = [header, netlist] + [companion(c, text, folder) for c in (BUFFER, BIAS)]
         runner = Runner(folder, includes, nodes)
         measured = [(label, condition, measure(runner, condition))
                     for label, condition in conditions(args.nominal_only)]

@@ -88,17 +88,21 @@ def timing(pin, source, middle, low, high, edges):
     return lines
 
 
+def levels(corner, low, high):
+    """The edge's start, the run's end, the input's low and high levels and
+    its mid level, for input levels low and high below vddio."""
+    vddio = spice.corner(corner)["params"]["vddio"]
+    t0 = START_PS * 1e-12
+    return t0, t0 + STOP_PS * 1e-12, vddio - low, vddio - high, vddio - (low + high) / 2
+
+
 def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
     """A run of the buffer at one grid point: two transients, each from the
     operating point with one input edge at START_PS (inp rising and inn
     falling, then the other way), with delay and transition measures for
     outp and outn, each from its own input pin's mid level to its own 50%
     point."""
-    vddio = spice.corner(corner)["params"]["vddio"]
-    t0 = START_PS * 1e-12
-    end = t0 + STOP_PS * 1e-12
-    lo, hi = vddio - LOW, vddio - HIGH
-    middle = vddio - (LOW + HIGH) / 2
+    t0, end, lo, hi, middle = levels(corner, LOW, HIGH)
     lines = [
         f"* {CELL} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
         spice.header(corner).rstrip(),
@@ -140,11 +144,7 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
 def converter_deck(corner, netlist, slew_ps, load_ff):
     """A run of the converter at one grid point: as the buffer's, with outp
     rising and outn falling first, and measures of out from outp."""
-    vddio = spice.corner(corner)["params"]["vddio"]
-    t0 = START_PS * 1e-12
-    end = t0 + STOP_PS * 1e-12
-    lo, hi = vddio - CONVERTER_LOW, vddio - CONVERTER_HIGH
-    middle = vddio - (CONVERTER_LOW + CONVERTER_HIGH) / 2
+    t0, end, lo, hi, middle = levels(corner, CONVERTER_LOW, CONVERTER_HIGH)
     lines = [
         f"* {CONVERTER} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
         spice.header(corner).rstrip(),

@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import cml_buffer as bench  # noqa: E402
 
-from bovra import maxrate, spice  # noqa: E402
+from bovra import cmlbench, maxrate, spice  # noqa: E402
 
 SCHEMATICS = [ROOT / "schematic" / "bovra_cml_buffer.spice", ROOT / "schematic" / "bovra_cml_bias.spice"]
 
@@ -119,10 +119,11 @@ def test_worst_of_nothing_fails():
 
 def test_bias_netlist_follows_the_buffer_netlist(tmp_path):
     # signoff's cells file opens with its own comment line, then Magic's
-    schematic = bench.bias_netlist("* bovra_cml_buffer: HBT CML input buffer\n.subckt x\n", tmp_path)
+    schematic = cmlbench.companion(bench.BIAS, "* bovra_cml_buffer: HBT CML input buffer\n.subckt x\n", tmp_path)
     assert schematic == (ROOT / "schematic" / "bovra_cml_bias.spice").resolve()
-    extracted = bench.bias_netlist("* The cells of bench cml_buffer\n* bovra_cml_buffer, extracted by Magic\n", tmp_path)
-    assert extracted == tmp_path / "bias" / "bovra_cml_bias.spice"
+    extracted = cmlbench.companion(bench.BIAS, "* The cells of bench cml_buffer\n* bovra_cml_buffer, extracted by Magic\n",
+                                   tmp_path)
+    assert extracted == tmp_path / "bovra_cml_bias" / "bovra_cml_bias.spice"
     assert extracted.is_file()
 
 
