@@ -25,6 +25,15 @@ def to_rail(x, y)
   B.cuts(LAYOUT, TOP, "Via2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 end
 
+# a Metal1 and Metal2 pad over a box with Via1 through it, and Via2 into the
+# rail above from `floor` up
+def pad_to_rail(x0, y0, x1, y1, floor = y0)
+  rect("Metal1", x0, y0, x1, y1)
+  rect("Metal2", x0, y0, x1, y1)
+  via1(x0, y0, x1, y1)
+  B.cuts(LAYOUT, TOP, "Via2", x0 + 0.05, [y0, floor].max + 0.05, x1 - 0.05, y1 - 0.05)
+end
+
 def mirror(x0, x1) = [WIDTH - x1, WIDTH - x0]
 
 # PCELL TERMINALS
@@ -176,9 +185,7 @@ paths.each do |path|
   low, high = resistor("rppd", x - 1.0, 108.0, 2.0, 4.2)
   rect("Metal1", s0, high[1], s1, q[:c][3])
   rect("Metal1", [high[0], s0].min, high[1], [high[2], s1].max, high[3])
-  rect("Metal2", low[0] + 0.1, low[1] - 0.6, low[2] - 0.1, low[3])
-  via1(low[0] + 0.1, low[1], low[2] - 0.1, low[3])
-  B.cuts(LAYOUT, TOP, "Via2", low[0] + 0.15, low[1] - 0.55, low[2] - 0.15, low[1] - 0.05)
+  pad_to_rail(low[0], low[1] - 1.0, low[2], low[3])
 
   # LEVEL SHIFT RESISTOR
   # e head on top, d head below
@@ -193,16 +200,14 @@ holes << B.holes_for(B.via_stack(LAYOUT, TOP, *OUTN_STACK, OUTN_Y, "Metal2", "To
 
 # TAIL
 # the pair's emitters joined across the middle, down to RT, whose upper
-# head goes into the upper iovss rail piece
+# head returns to iovss with the RGs' below
 e_left = paths[0][:q][:e]
 e_right = paths[1][:q][:e]
 rect("Metal2", e_left[0], e_left[1], e_right[2], e_left[3])
 low, high = resistor("rppd", MIDDLE - 0.5, 119.4, 1.0, 6.3)
 rect("Metal2", MIDDLE - 0.4, low[1], MIDDLE + 0.4, e_left[3])
 via1(MIDDLE - 0.4, low[1], MIDDLE + 0.4, low[3])
-rect("Metal2", MIDDLE - 0.4, high[1], MIDDLE + 0.4, 126.9)
-via1(MIDDLE - 0.4, high[1], MIDDLE + 0.4, high[3])
-B.cuts(LAYOUT, TOP, "Via2", MIDDLE - 0.35, 126.2, MIDDLE + 0.35, 126.85)
+returns = [high]
 
 # INPUT DIVIDERS
 # RB and RG stand between the pair and RT, and CB lies over the follower
@@ -238,13 +243,11 @@ paths.each do |path|
   rb_low, rb_high = resistor("rppd", left ? RB_X : WIDTH - RB_X - 1.0, RB_Y, 1.0, 7.5)
   to_lane(rb_low, b_lane)
 
-  # RG: b at the lower head, the upper into the upper iovss rail piece
+  # RG: b at the lower head, iovss at the upper
   rg_x = left ? RG_X : WIDTH - RG_X - 0.5
   rg_low, rg_high = resistor("rppd", rg_x, RG_Y, 0.5, 21.1)
   to_lane(rg_low, b_lane)
-  rect("Metal2", rg_x - 0.15, rg_high[1], rg_x + 0.65, 126.9)
-  via1(*rg_high)
-  B.cuts(LAYOUT, TOP, "Via2", rg_x - 0.1, 126.2, rg_x + 0.6, 126.85)
+  returns << rg_high
 
   # input lane down to its stack, then to RB on Metal1
   lane(path[:e], IN_STACK_Y - 0.4, (left ? OUTP_Y : OUTN_Y) + 0.4)
@@ -270,6 +273,22 @@ paths.each do |path|
   rect("Metal5", *tab)
   hole(holes, "Metal5", *tab)
 end
+
+# IOVSS RETURNS
+# RT's and the RGs' upper heads, grown upward for more Via1 cuts, on one
+# Metal2 bar. The bar is stacked onto the upper piece's Metal4 through a
+# hole in its Metal3: the core tie puts that Metal3 on the substrate node,
+# which the rc extraction drives from the lower piece, so a return into it
+# would reach the port only through the substrate.
+RETURN_BAR = [12.8, 17.2]
+RETURN_Y = 128.5
+returns.each do |x0, y0, x1, _|
+  rect("Metal1", x0 - 0.17, y0, x1 + 0.17, RETURN_Y + 0.5)
+  via1(x0 - 0.17, y0, x1 + 0.17, RETURN_Y + 0.5)
+end
+rect("Metal2", RETURN_BAR[0], returns.map { |head| head[1] }.min, RETURN_BAR[1], RETURN_Y + 1.0)
+landings = B.via_stack(LAYOUT, TOP, RETURN_BAR[0] + 0.4, RETURN_BAR[1] - 0.4, RETURN_Y, "Metal2", "Metal4", 2.0)
+holes << B.holes_for(landings.slice("Metal3"))
 
 # SPEED-UP CAPACITORS
 # CS1 above the gap between the iovss and iovdd rails, CS2 below it; each
@@ -379,8 +398,7 @@ end
   edge = right ? ms[:source][0] : ms[:source][2]
   rect("Metal1", [edge, bx].min, ms[:source][1], [edge, bx + 0.3].max, ms[:source][3])
   rect("Metal1", bx, ms[:source][1], bx + 0.3, low[3])
-  to_rail((high[0] + high[2]) / 2, 140.3)
-  rect("Metal1", high[0], high[1], high[2], 140.6)
+  pad_to_rail(high[0], high[1], high[2], 141.8, 140.0)
 end
 
 # MIRROR, REPLICA AND OUTPUT NMOS
@@ -394,12 +412,14 @@ to_lane(mrn[:gate], G_LANE)
 to_lane(mon[:gate], D1_LANE)
 to_lane(mbn[:gate], D2_LANE)
 
-# vss from the source bars
+# vss from the source bars, MON's on a wider pad for its share of the
+# output's current
 [mrn, mon].each do |m|
-  x0 = m[:source][0] - 0.9
-  rect("Metal1", x0, m[:source][1], m[:source][2], m[:source][3])
-  to_rail(x0 + 0.3, (m[:source][1] + m[:source][3]) / 2)
+  rect("Metal1", m[:source][0] - 0.9, m[:source][1], m[:source][2], m[:source][3])
 end
+to_rail(mrn[:source][0] - 0.6, (mrn[:source][1] + mrn[:source][3]) / 2)
+x0 = mon[:source][0] - 0.9
+pad_to_rail(x0 - 0.5, mon[:source][1] - 1.4, x0 + 1.1, mon[:source][3])
 rect("Metal1", mbn[:source][0], mbn[:source][1], mbn[:source][2] + 0.9, mbn[:source][3])
 to_rail(mbn[:source][2] + 0.6, (mbn[:source][1] + mbn[:source][3]) / 2)
 
@@ -443,6 +463,11 @@ to_rail(mop[:source][2], (mop[:source][1] + mop[:source][3]) / 2)
 rect("Metal1", mrp[:source][0], mrp[:source][1], mc[:source][0], mrp[:source][3])
 rect("Metal1", mbp[:source][0] - 0.6, mbp[:source][1], mbp[:source][2], mbp[:source][3])
 to_rail(mbp[:source][0] - 0.3, (mbp[:source][1] + mbp[:source][3]) / 2)
+
+# MC and MOP also down to the well tie's strip and its rail pads
+[mc, mop].each do |m|
+  rect("Metal1", m[:source][0], NTAP_Y + 0.5, m[:source][2] + 0.2, m[:source][1])
+end
 
 # h: MRN and MRP drains to MC's gate
 H_LANE = [mrp[:drain][2] - 0.3, mrp[:drain][2]]
