@@ -391,7 +391,7 @@ Only the current meets its limit everywhere. At the corners alone the delays are
 
 The first rc extraction of the drawn cell (commit 0ee974b) did not behave as the schematic. At ffhot, with outp and outn held at 3.25 and 3.59 V, almost every piece of the cell's own iovss wiring sat 0.75 to 0.80 V above the iovss port, and out stayed at 1.15 V where the schematic gives 0.13 V. Magic took the upper iovss rail piece, to which the core's substrate tie is wired, into the substrate node, so the tail resistor, the dividers and the ties returned their current through kilo-ohms of substrate until NMOS bulk junctions conducted into vss. DRC and LVS do not see this. Commit 5852560 straps those heads onto the rail through via stacks to its Metal4, and widens the iovdd, vss and vdd returns. In the same operating point every supply piece is now within 9.1 mV of its port and out reads 0.24 V (a `signoff extract` of the cell on a copy of the project with the cell listed, where DRC and LVS also pass with 33 devices and 9 ports).
 
-On that extraction, with the buffer and bias cell extracted too, the bench at the corners alone (no steps, run by hand) gives 82.8 ps, 8 Gb/s, 59.0 and 61.7% and 2.46 mA at tt, and 62.0 ps, 9 Gb/s, 47.4 and 66.2% and 3.14 mA at ff, where the SOA margin is -0.104 V from the pair's Vce (1.704 V against 1.6 V on the edges of the 1200 mV input). At ss and ffhot out does not follow 1010 at 10 Gb/s; at ss it hovers between 0.5 and 0.97 V. At the corners alone the drawn cell is 24 ps slower than its schematic at tt and 19 ps at ff; which of its parasitics cost most is not found yet. The cell stays out of signoff/bovra.toml until it meets more of its rows and its bench fits the CI time, and the Liberty view is not made (bovra/charlib.py takes the converter with --converter only).
+On that extraction, with the buffer and bias cell extracted too, the bench at the corners alone (no steps, run by hand) gives 82.8 ps, 8 Gb/s, 59.0 and 61.7% and 2.46 mA at tt, and 62.0 ps, 9 Gb/s, 47.4 and 66.2% and 3.14 mA at ff, where the SOA margin is -0.104 V from the pair's Vce (1.704 V against 1.6 V, in one of its runs). At ss and ffhot out does not follow 1010 at 10 Gb/s; at ss it hovers between 0.5 and 0.97 V. At the corners alone the drawn cell is 24 ps slower than its schematic at tt and 19 ps at ff; which of its parasitics cost most is not found yet. The cell stays out of signoff/bovra.toml until it meets more of its rows and its bench fits the CI time, and the Liberty view is not made (bovra/charlib.py takes the converter with --converter only).
 
 Bench conditions. benches/cml_to_cmos.py drives the buffer from 50 ohm a side about vcm, with the bias cell, buffer and converter in one deck, and loads out with 20 fF. One run per condition holds a 1 GHz square wave at 200 mV for the delay and then 1010 at 10 Gb/s at 200 mV and at 1200 mV for the duty, read over the last four periods of each part. The current is the converter's own iovdd and vdd current over the second pass of PRBS7 at 10 Gb/s. The rate is the maximum-rate method on out less half vdd, against a swing of vdd, sampled at the source-to-out delay plus half a unit interval, searched once at the corner and checked at every step and amplitude as cml_buffer does. Every run uses a reltol of 1e-4, since runs at 1200 mV and 1 Gb/s stopped with "timestep too small" in the bias cell's and the buffer's HBTs under the default. tests/test_cml_to_cmos_hand.py checks, at tt on the schematics, the delay against ngspice's trig and targ measures (within 3%), the duty against ngspice's when measures of out's crossings (within 1 point), the current against the operating point with the input held (above it and within 30%), and the followers' level shift against the Vbe that the model reports at that operating point (within 20 mV).
 
