@@ -40,8 +40,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bovra import maxrate, soa, spice  # noqa: E402
-from bovra.cmlbench import BenchError, companion, read_table, signoff_inputs  # noqa: E402
+from bovra import maxrate, soa  # noqa: E402
+from bovra.cmlbench import BenchError, companion, signoff_inputs, transient  # noqa: E402
 from bovra.netlist import NetlistError, subckt  # noqa: E402
 
 CELL = "bovra_cml_buffer"
@@ -126,30 +126,11 @@ class Runner:
         self.count += 1
         name = f"run{self.count}"
         vectors = ["v(outp)", "v(outn)", "v(vd)"] + list(extra_vectors)
-        deck = [f"* cml_buffer {name}"] + circuit(self.includes, pwl(source), condition.get("vddio")) + [
-            ".control",
-            # straight into gmin stepping: the first plain Newton step of the
-            # operating point meets a singular matrix at some corners
-            "option noinit noopiter",
-        ] + ([f"option temp={condition['temp']}"] if "temp" in condition else []) + [
-            f"tran {step:.4e} {stop:.4e}",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {name}.txt {' '.join(vectors)}",
-            f"wrdata {name}.soa.txt {' '.join(f'v({n})' for n in self.soa_nodes)}",
-            ".endc",
-            ".end",
-        ]
-        try:
-            spice.ngspice("\n".join(deck) + "\n", self.folder, name)
-        except RuntimeError as error:
-            raise BenchError(str(error)) from error
-        written = spice.run_folder(self.folder, name)
-        table = read_table((written / f"{name}.txt").read_text(), len(vectors))
-        try:
-            waves = soa.read_waves((written / f"{name}.soa.txt").read_text())
-        except soa.SoaError as error:
-            raise BenchError(str(error)) from error
+        head = [f"* cml_buffer {name}"] + circuit(self.includes, pwl(source), condition.get("vddio"))
+        # straight into gmin stepping: the first plain Newton step of the
+        # operating point meets a singular matrix at some corners
+        options = ["option noinit noopiter"] + ([f"option temp={condition['temp']}"] if "temp" in condition else [])
+        table, waves = transient(self.folder, name, head, options, step, stop, vectors, self.soa_nodes)
         self.margins.append(waves)
         return table
 

@@ -42,8 +42,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bovra import maxrate, soa, spice  # noqa: E402
-from bovra.cmlbench import BenchError, companion, read_table, signoff_inputs  # noqa: E402
+from bovra import maxrate, soa  # noqa: E402
+from bovra.cmlbench import BenchError, companion, signoff_inputs, transient  # noqa: E402
 from bovra.netlist import NetlistError, subckt  # noqa: E402
 
 CELL = "bovra_cml_to_cmos"
@@ -153,31 +153,15 @@ class Runner:
         self.count += 1
         name = f"run{self.count}"
         vectors = ["v(out)", "v(outp)", "v(outn)", "v(vd)", "i(vconvio)", "i(vconvdd)", "v(vdd)"]
-        deck = [f"* cml_to_cmos {name}"] + circuit(self.includes, pwl(source), condition) + [
-            ".control",
-            # straight into gmin stepping, as in cml_buffer; the HBTs of the
-            # bias cell and the buffer stopped 1200 mV runs at 1 Gb/s with
-            # "timestep too small" under the default reltol of 1e-3
-            "option noinit noopiter reltol=1e-4",
-        ] + ([f"option temp={condition['temp']}"] if "temp" in condition else []) + [
-            f"tran {step:.4e} {stop:.4e}",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {name}.txt {' '.join(vectors)}",
-            f"wrdata {name}.soa.txt {' '.join(f'v({n})' for n in self.soa_nodes)}",
-            ".endc",
-            ".end",
-        ]
-        try:
-            spice.ngspice("\n".join(deck) + "\n", self.folder, name)
-        except RuntimeError as error:
-            raise BenchError(str(error)) from error
-        written = spice.run_folder(self.folder, name)
-        times, (out, outp, outn, vd, iio, idd, vdd) = read_table((written / f"{name}.txt").read_text(), len(vectors))
-        try:
-            self.margins.append(soa.read_waves((written / f"{name}.soa.txt").read_text()))
-        except soa.SoaError as error:
-            raise BenchError(str(error)) from error
+        head = [f"* cml_to_cmos {name}"] + circuit(self.includes, pwl(source), condition)
+        # straight into gmin stepping, as in cml_buffer; the HBTs of the
+        # bias cell and the buffer stopped 1200 mV runs at 1 Gb/s with
+        # "timestep too small" under the default reltol of 1e-3
+        options = ["option noinit noopiter reltol=1e-4"]
+        options += [f"option temp={condition['temp']}"] if "temp" in condition else []
+        (times, (out, outp, outn, vd, iio, idd, vdd)), waves = transient(
+            self.folder, name, head, options, step, stop, vectors, self.soa_nodes)
+        self.margins.append(waves)
         return {"t": times, "out": out, "in": [p - n for p, n in zip(outp, outn)], "vd": vd,
                 "current": [a + b for a, b in zip(iio, idd)], "vdd": sum(vdd) / len(vdd)}
 

@@ -237,37 +237,31 @@ def arc(related, output, points, sense="positive_unate"):
 """
 
 
+def pg_pins(*pins):
+    """Liberty pg_pin groups, each (name, primary_power or primary_ground)."""
+    return "".join(f"""    pg_pin ({name}) {{
+      pg_type : {kind} ;
+      voltage_name : {name} ;
+    }}
+""" for name, kind in pins)
+
+
+def input_pins(voltage, *names):
+    """Liberty input pins on iovdd and iovss at the input_voltage group given."""
+    return "".join(f"""    pin ({name}) {{
+      direction : input ;
+      input_voltage : {voltage} ;
+      related_power_pin : iovdd ;
+      related_ground_pin : iovss ;
+    }}
+""" for name in names)
+
+
 def converter_cell(points):
     return f"""  cell ({CONVERTER}) {{
     area : {CONVERTER_AREA} ;
-    pg_pin (iovdd) {{
-      pg_type : primary_power ;
-      voltage_name : iovdd ;
-    }}
-    pg_pin (iovss) {{
-      pg_type : primary_ground ;
-      voltage_name : iovss ;
-    }}
-    pg_pin (vdd) {{
-      pg_type : primary_power ;
-      voltage_name : vdd ;
-    }}
-    pg_pin (vss) {{
-      pg_type : primary_ground ;
-      voltage_name : vss ;
-    }}
-    pin (outp) {{
-      direction : input ;
-      input_voltage : cml_pair ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }}
-    pin (outn) {{
-      direction : input ;
-      input_voltage : cml_pair ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }}
+{pg_pins(("iovdd", "primary_power"), ("iovss", "primary_ground"), ("vdd", "primary_power"), ("vss", "primary_ground"))}\
+{input_pins("cml_pair", "outp", "outn")}\
     pin (out) {{
       direction : output ;
       function : "outp" ;
@@ -346,26 +340,8 @@ library (bovra_{corner}) {{
   }}
   cell (bovra_cml_buffer) {{
     area : {AREA} ;
-    pg_pin (iovdd) {{
-      pg_type : primary_power ;
-      voltage_name : iovdd ;
-    }}
-    pg_pin (iovss) {{
-      pg_type : primary_ground ;
-      voltage_name : iovss ;
-    }}
-    pin (inp) {{
-      direction : input ;
-      input_voltage : cml_in ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }}
-    pin (inn) {{
-      direction : input ;
-      input_voltage : cml_in ;
-      related_power_pin : iovdd ;
-      related_ground_pin : iovss ;
-    }}
+{pg_pins(("iovdd", "primary_power"), ("iovss", "primary_ground"))}\
+{input_pins("cml_in", "inp", "inn")}\
     pin (outp) {{
       direction : output ;
       function : "inp" ;

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from bovra import spice
+from bovra import soa, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,3 +61,23 @@ def read_table(text, columns):
     if len(rows) < 2:
         raise BenchError("a waveform holds fewer than two time points")
     return [r[0] for r in rows], [[r[i + 1] for r in rows] for i in range(columns)]
+
+
+def transient(folder, name, head, options, step, stop, vectors, soa_nodes):
+    """One transient of the deck lines `head` with the control `options`:
+    the table of `vectors` (as read_table gives it) and the node voltages of
+    `soa_nodes` for the SOA check, both written by wrdata."""
+    deck = head + [".control", *options, f"tran {step:.4e} {stop:.4e}", "set wr_singlescale", "set wr_vecnames",
+                   f"wrdata {name}.txt {' '.join(vectors)}",
+                   f"wrdata {name}.soa.txt {' '.join(f'v({n})' for n in soa_nodes)}", ".endc", ".end"]
+    try:
+        spice.ngspice("\n".join(deck) + "\n", folder, name)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from error
+    written = spice.run_folder(folder, name)
+    table = read_table((written / f"{name}.txt").read_text(), len(vectors))
+    try:
+        waves = soa.read_waves((written / f"{name}.soa.txt").read_text())
+    except soa.SoaError as error:
+        raise BenchError(str(error)) from error
+    return table, waves

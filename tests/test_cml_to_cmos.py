@@ -8,6 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import cml_to_cmos as bench  # noqa: E402
 
+from bovra import cmlbench  # noqa: E402
+
 
 def ramp_wave(edges, vdd=1.2, stop=None, step=1e-12, slope=5e-12):
     """out as straight ramps between 0 and vdd: edges are (time, rising)."""
@@ -157,8 +159,8 @@ def test_conditions_without_the_corner_fail(monkeypatch, variable, value):
     ("time v(out)\n0 0\n1 2 3\n", "columns"),
 ])
 def test_garbled_waveform_fails(text, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.read_table(text, 1)
+    with pytest.raises(cmlbench.BenchError, match=message):
+        cmlbench.read_table(text, 1)
 
 
 def test_mean_current_without_a_window_fails():
