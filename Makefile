@@ -15,7 +15,7 @@ PYTHON ?= python3
 KLAYOUT = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) klayout -zz
 
 CELLS := bovra_termination bovra_clamp_lv bovra_clamp_hv bovra_clamp_bus bovra_pad_pair bovra_secondary_clamp bovra_cml_bias \
-  bovra_cml_buffer
+  bovra_cml_buffer bovra_cml_to_cmos
 ORIENTATIONS := r0 my
 ARRAYS := $(foreach cell,$(CELLS:bovra_%=%),$(foreach orientation,$(ORIENTATIONS),bovra_edge_$(cell)_$(orientation)))
 
@@ -25,7 +25,7 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 # slice arrays of our own cells, in slice order
 SLICES := bovra_slice
 SLICE_CELLS_bovra_slice := bovra_clamp_bus bovra_pad_pair bovra_termination bovra_secondary_clamp bovra_cml_bias \
-  bovra_cml_buffer
+  bovra_cml_buffer bovra_cml_to_cmos
 SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
 SLICE_RC := build/slice_rc/bovra_slice.spice
@@ -85,21 +85,24 @@ $(SLICE_RC): build/gds/bovra_slice.gds build/schematic/bovra_slice.spice bovra/s
 	  --work build/slice_rc/work -o $@
 
 # LIBERTY AND VERILOG DELAYS
-# bovra_cml_buffer characterised on its extraction at the four corners, and
-# its Verilog model's delays from the typical corner
+# bovra_cml_buffer and bovra_cml_to_cmos characterised on their extractions
+# at the four corners, and their Verilog models' delays from the typical corner
 CORNERS := tt ss ff ffhot
 LIBERTY := $(CORNERS:%=build/liberty/bovra_%.lib)
+MODELS := bovra_cml_buffer bovra_cml_to_cmos
 liberty: $(LIBERTY)
-verilog: build/verilog/bovra_cml_buffer.v
+verilog: $(MODELS:%=build/verilog/%.v)
 
-$(LIBERTY) &: build/gds/bovra_cml_buffer.gds build/gds/bovra_cml_bias.gds schematic/bovra_cml_buffer.spice \
-  schematic/bovra_cml_bias.spice bovra/charlib.py bovra/spice.py
-	signoff extract signoff/bovra.toml bovra_cml_buffer bovra_cml_bias --out build/liberty/extract \
+$(LIBERTY) &: build/gds/bovra_cml_buffer.gds build/gds/bovra_cml_bias.gds build/gds/bovra_cml_to_cmos.gds \
+  schematic/bovra_cml_buffer.spice schematic/bovra_cml_bias.spice schematic/bovra_cml_to_cmos.spice bovra/charlib.py \
+  bovra/spice.py
+	signoff extract signoff/bovra.toml bovra_cml_buffer bovra_cml_bias bovra_cml_to_cmos --out build/liberty/extract \
 	  --to build/liberty/netlists
-	$(PYTHON) -m bovra.charlib --netlists build/liberty/netlists --out build/liberty --work build/liberty/runs --workers 2
+	$(PYTHON) -m bovra.charlib --netlists build/liberty/netlists --out build/liberty --work build/liberty/runs --workers 2 \
+	  --converter
 
-build/verilog/bovra_cml_buffer.v: build/liberty/bovra_tt.lib bovra/verilog_delays.py
-	$(PYTHON) -m bovra.verilog_delays $< -o $@ --source liberty/bovra_tt.lib
+build/verilog/%.v: build/liberty/bovra_tt.lib bovra/verilog_delays.py
+	$(PYTHON) -m bovra.verilog_delays $< -o $@ --source liberty/bovra_tt.lib --cell $*
 
 # CHECKS
 # unit tests, rail traces and both sign-off runs all run; any failure fails the target

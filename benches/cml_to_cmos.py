@@ -10,8 +10,7 @@ side by a differential source about vcm. Prints
     duty_pct        out's share of time above half vdd for 1010 at 10 Gb/s,
                     printed at 200 mV and at 1200 mV for every condition
     i_supply_ma     the converter's mean current from iovdd and vdd
-                    together, over the second pass of PRBS7 sent twice at
-                    10 Gb/s and 200 mV
+                    together, over one pass of PRBS7 at 10 Gb/s and 200 mV
     max_rate_gbps   the highest whole rate at which PRBS7, sent twice,
                     passes bovra.maxrate at 200 mV and at 1200 mV, read on
                     out less half vdd against a swing of vdd; the eye is
@@ -58,8 +57,10 @@ DUTY_RATE = 10       # Gb/s, 1010
 CURRENT_RATE = 10    # Gb/s, PRBS7
 SMALL = 0.2          # V peak to peak differential at the buffer's input
 LARGE = 1.2
-RATES = (1, 40)      # Gb/s, bisection range
+RATES = (4, 40)      # Gb/s, bisection range
 TAIL = 0.3e-9        # s after the last bit, more than the delay from the source
+SQUARE_STEP = EDGE / 2
+RATE_STEPS = 10      # time step cap, per unit interval
 STEP_VDDIO = (3.0, 3.6)
 STEP_VDD = (1.08, 1.32)
 STEP_TEMP = (-40.0, 125.0)
@@ -154,10 +155,11 @@ class Runner:
         name = f"run{self.count}"
         vectors = ["v(out)", "v(outp)", "v(outn)", "v(vd)", "i(vconvio)", "i(vconvdd)", "v(vdd)"]
         head = [f"* cml_to_cmos {name}"] + circuit(self.includes, pwl(source), condition)
-        # straight into gmin stepping, as in cml_buffer; the HBTs of the
-        # bias cell and the buffer stopped 1200 mV runs at 1 Gb/s with
-        # "timestep too small" under the default reltol of 1e-3
-        options = ["option noinit noopiter reltol=1e-4"]
+        # straight into gmin stepping, as in cml_buffer. The bias cell's
+        # replica HBT stopped 1200 mV runs with "timestep too small" under
+        # the default reltol of 1e-3, and at 4 Gb/s and ffhot under the
+        # trapezoidal method at any step cap tried; gear integration runs them.
+        options = ["option noinit noopiter reltol=1e-4 method=gear"]
         options += [f"option temp={condition['temp']}"] if "temp" in condition else []
         (times, (out, outp, outn, vd, iio, idd, vdd)), waves = transient(
             self.folder, name, head, options, step, stop, vectors, self.soa_nodes)
@@ -253,20 +255,18 @@ def conditions(nominal_only):
 
 
 def measure(runner, condition):
-    """Delays, duty at both amplitudes and the current under one condition:
-    the square wave and 1010 at each amplitude in one run, then PRBS7."""
+    """Delays, duty at both amplitudes and the current under one condition,
+    in one run: the square wave, 1010 at each amplitude, then PRBS7."""
     toggles = [1, 0] * 12
+    bits = maxrate.prbs7()
     source, starts, stop = chain([([0, 1] * 3, 1e-9 / (SQUARE_PERIOD / 2), SMALL, EDGE),
-                                  (toggles, DUTY_RATE, SMALL, None), (toggles, DUTY_RATE, LARGE, None)])
-    wave = runner.run(source, stop, EDGE / 10, condition)
+                                  (toggles, DUTY_RATE, SMALL, None), (toggles, DUTY_RATE, LARGE, None),
+                                  (bits, CURRENT_RATE, SMALL, None)])
+    wave = runner.run(source, stop, SQUARE_STEP, condition)
     own, total = delays(wave)
     length = len(toggles) * 1e-9 / DUTY_RATE
-    duties = [duty(wave, DUTY_RATE, 4, start + length) for start in starts[1:]]
-    bits = maxrate.prbs7()
-    source, stop = pattern(bits + bits, CURRENT_RATE, SMALL)
-    unit = 1e-9 / CURRENT_RATE
-    wave = runner.run(source, stop, unit / 40, condition)
-    current = mean_current(wave, len(bits) * unit, 2 * len(bits) * unit)
+    duties = [duty(wave, DUTY_RATE, 4, start + length) for start in starts[1:3]]
+    current = mean_current(wave, starts[3], starts[3] + len(bits) * 1e-9 / CURRENT_RATE)
     return {"delay": own, "latency": total, "duty": duties, "current": current}
 
 
@@ -280,8 +280,7 @@ def rates(runner, measured):
     def passes(rate, point):
         condition, result, amplitude = points[point]
         source, stop = pattern(bits + bits, rate, amplitude)
-        unit = 1e-9 / rate
-        wave = runner.run(source, stop, unit / 40, condition)
+        wave = runner.run(source, stop, 1e-9 / rate / RATE_STEPS, condition)
         values = [v - wave["vdd"] / 2 for v in wave["out"]]
         return maxrate.judge(wave["t"], values, bits, rate, result["latency"], wave["vdd"])["passed"]
 

@@ -4,17 +4,17 @@ For each corner of the specification, on the netlists that `signoff extract`
 writes, it runs ngspice once for each cell, input slew and output load
 (three by three), one thread a run, several runs side by side, each in a
 folder of its own, and writes bovra_CORNER.lib; the converter is taken in
-with --converter only, as its static output at ff does not reach a rail at
-these input levels yet. The buffer
-is fed by bovra_cml_bias; its inputs are driven as a complementary pair of
-straight ramps between the logic check's levels (vddio - 0.7 and vddio -
-0.5), and each output carries the load. The converter's inputs are driven
-the same way between the buffer's output levels (vddio - 0.3 and vddio -
-0.02), and out carries the load.
+with --converter. The buffer is fed by bovra_cml_bias; its inputs are
+driven as a complementary pair of straight ramps between the logic check's
+levels (vddio - 0.7 and vddio - 0.5), and each output carries the load.
+The converter's inputs are driven the same way between the levels that the
+logic check holds the buffer's outputs to (vddio - 0.2 and vddio - 0.1),
+and out carries the load.
 
 Each arc is timed pin by pin, as Liberty reads it: delay from the related
 input pin's mid level to the output pin's 50% point, and transition as 20%
-to 80%, both of the output's settled swing on the pin itself. A run
+to 80%, both of the buffer's settled swing on the pin itself and of the
+rails of vdd on the converter's out. A run
 that fails, does not converge or leaves a measure out fails the whole
 corner; the characteriser then exits non-zero and leaves no Liberty file
 for that corner, and none is left from an earlier run.
@@ -42,8 +42,8 @@ START_PS = 100.0
 STOP_PS = 400.0                     # from the edge to the end of each transient
 MEASURES = ("rise_delay", "fall_delay", "rise_delay_n", "fall_delay_n",
             "rise_tran", "fall_tran", "rise_tran_n", "fall_tran_n")
-CONVERTER_LOW = 0.35                # converter input levels below vddio
-CONVERTER_HIGH = 0.01
+CONVERTER_LOW = 0.2                 # converter input levels below vddio
+CONVERTER_HIGH = 0.1
 CONVERTER_AREA = 5400.0
 CONVERTER_MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran")
 # each output's tables, from its own related pin: outp from inp, outn from inn
@@ -143,8 +143,11 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
 
 def converter_deck(corner, netlist, slew_ps, load_ff):
     """A run of the converter at one grid point: as the buffer's, with outp
-    rising and outn falling first, and measures of out from outp."""
+    rising and outn falling first, and measures of out from outp against
+    the rails of vdd. At ffhot out settles some tens of mV short of vdd, and
+    the library's thresholds are shares of vdd, not of that swing."""
     t0, end, lo, hi, middle = levels(corner, CONVERTER_LOW, CONVERTER_HIGH)
+    vdd = spice.corner(corner)["vdd"]
     lines = [
         f"* {CONVERTER} at {corner}, slew {slew_ps} ps, load {load_ff} fF",
         spice.header(corner).rstrip(),
@@ -160,14 +163,12 @@ def converter_deck(corner, netlist, slew_ps, load_ff):
         ".control",
         "option noinit",
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
-        f"meas tran vol find v(out) at={t0:.4e}",
         f"alter @voutp[pwl] = [ {edge(hi, lo, slew_ps)} ]",
         f"alter @voutn[pwl] = [ {edge(lo, hi, slew_ps)} ]",
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
-        f"meas tran voh find v(out) at={t0:.4e}",
-        *timing("out", "outp", middle, "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
+        *timing("out", "outp", middle, "0", f"{vdd}", [("fall_delay", "fall"), ("fall_tran", "fall")]),
         "setplot tran1",
-        *timing("out", "outp", middle, "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
+        *timing("out", "outp", middle, "0", f"{vdd}", [("rise_delay", "rise"), ("rise_tran", "rise")]),
         ".endc",
         ".end",
     ]
@@ -289,8 +290,8 @@ def liberty(corner, points, converter_points=None):
 """ if converter_points else ""
     cells = "bovra_cml_buffer and bovra_cml_to_cmos" if converter_points else "bovra_cml_buffer"
     netlists = "cells' extracted\n   netlists" if converter_points else "cell's extracted\n   netlist"
-    supplies = ("The buffer runs on iovdd, the\n   converter's output on vdd; the library's voltage is the corner's vdd, as\n"
-                "   in the kit's sg13g2_io." if converter_points else
+    supplies = ("The converter's out is timed\n   against the rails of vdd. The buffer runs on iovdd, the converter's output\n"
+                "   on vdd; the library's voltage is the corner's vdd, as in the kit's\n   sg13g2_io." if converter_points else
                 "The cell runs on iovdd; the\n   library's voltage is the corner's vdd, as in the kit's sg13g2_io.")
     return f"""/* bovra_{corner}: Liberty view of {cells} at the specification's
    corner {corner} ({c['process']}, iovdd {vddio} V, vdd {c['vdd']} V, {c['temp']} C).

@@ -29,6 +29,7 @@ GROUND = {"iovss", "vss"}
 # every other pin is INOUT
 DIRECTIONS = {
     "bovra_cml_buffer": {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT"},
+    "bovra_cml_to_cmos": {"outp": "INPUT", "outn": "INPUT", "out": "OUTPUT"},
 }
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"

@@ -109,7 +109,8 @@ def judge(times, values, bits, rate_gbps, latency_s, swing):
 
 def maximum(passes, low, high):
     """The highest whole rate in [low, high] for which passes(rate) holds,
-    by bisection; passes must hold at low. Returns the rate and the rates tried."""
+    by bisection; passes must hold at low. Returns the rate and the rates tried.
+    low is run only when no rate above it passes, as its run is the longest."""
     if not (isinstance(low, int) and isinstance(high, int)) or not 0 < low <= high:
         raise RateError("the search needs whole rates with 0 < low <= high")
     tried = []
@@ -118,8 +119,6 @@ def maximum(passes, low, high):
         tried.append(rate)
         return passes(rate)
 
-    if not check(low):
-        raise RateError(f"the lowest rate of the search, {low} Gb/s, does not pass")
     if check(high):
         return high, tried
     good, bad = low, high
@@ -129,13 +128,17 @@ def maximum(passes, low, high):
             good = mid
         else:
             bad = mid
+    if good == low and (low == high or not check(low)):
+        raise RateError(f"the lowest rate of the search, {low} Gb/s, does not pass")
     return good, tried
 
 
 def worst_rate(passes, points, low, high):
     """The least maximum rate over points, the first being the corner's own:
     searched there between low and high, then checked once at every other
-    point and searched below that rate where it fails. passes(rate, point)
+    point and searched below that rate where it fails, in steps down of 1,
+    2, 4 and so on from it, then by bisection, since such a point mostly
+    lies a rate or two below the corner's. passes(rate, point)
     judges one run. Returns the worst rate, {point: rate} and the
     (point, rate) pairs tried."""
     if not points:
@@ -148,6 +151,26 @@ def worst_rate(passes, points, low, high):
         tried.append((point, rate))
         return passes(rate, point)
 
+    def downward(point, bad):
+        """The highest passing rate below bad: steps down that double until
+        one passes, then bisection between it and the last that failed."""
+        step = 1
+        while True:
+            rate = max(bad - step, low)
+            if trial(point, rate):
+                good = rate
+                break
+            if rate == low:
+                raise RateError(f"the lowest rate of the search, {low} Gb/s, does not pass at {point}")
+            bad, step = rate, 2 * step
+        while bad - good > 1:
+            mid = (good + bad) // 2
+            if trial(point, mid):
+                good = mid
+            else:
+                bad = mid
+        return good
+
     corner = maximum(lambda rate: trial(points[0], rate), low, high)[0]
     rates = {points[0]: corner}
     for point in points[1:]:
@@ -156,5 +179,5 @@ def worst_rate(passes, points, low, high):
         elif corner == low:
             raise RateError(f"the lowest rate of the search, {low} Gb/s, does not pass at {point}")
         else:
-            rates[point] = maximum(lambda rate: trial(point, rate), low, corner - 1)[0]
+            rates[point] = downward(point, corner)
     return min(rates.values()), rates, tried

@@ -117,7 +117,7 @@ end
 # c1, e1, d1) on the left, path 2 on the right
 G_LANE = [2.2, 2.6]
 D1_LANE = [3.0, 3.4]
-E1_LANE = [4.4, 4.8]            # below the followers; the outp lane above the pair
+E1_LANE = [4.4, 4.8]            # below the pair; the outp lane above it
 E2_LANE = mirror(*E1_LANE)
 D2_LANE = mirror(*D1_LANE)
 VSS_LANE = mirror(*G_LANE)
@@ -153,16 +153,19 @@ COLUMN = 7.0
 PAIR_Y = 124.0
 FOLLOWER_Y = 116.5
 STRAP = [COLUMN + 1.3, COLUMN + 1.6]
+FC_LANE = [COLUMN + 2.0, COLUMN + 3.0]
+FC_STRAP = 0.75                 # Metal2 above the follower's collector bar
 
 paths = [
-  { x: COLUMN, side: 1, strap: STRAP, d: D1_LANE, e: E1_LANE, input: "outp" },
-  { x: WIDTH - COLUMN, side: -1, strap: mirror(*STRAP), d: D2_LANE, e: E2_LANE, input: "outn" },
+  { x: COLUMN, side: 1, strap: STRAP, fc: FC_LANE, d: D1_LANE, e: E1_LANE, input: "outp" },
+  { x: WIDTH - COLUMN, side: -1, strap: mirror(*STRAP), fc: mirror(*FC_LANE), d: D2_LANE, e: E2_LANE, input: "outn" },
 ]
 paths.each do |path|
   x = path[:x]
   q = npn(x, PAIR_Y)
   f = npn(x, FOLLOWER_Y)
   path[:q] = q
+  path[:f] = f
   s0, s1 = path[:strap]
   outer = path[:e]
 
@@ -170,11 +173,11 @@ paths.each do |path|
   rect("Metal1", [q[:c][0], s0].min, q[:c][1], [q[:c][2], s1].max, q[:c][3])
   rect("Metal1", [f[:b][0], s0].min, f[:b][1], [f[:b][2], s1].max, f[:b][3])
 
-  # follower collector up into the upper iovdd rail piece
+  # follower collector over to the fc lane
   c = f[:c]
-  rect("Metal2", c[0], c[1], c[2], c[3] + 0.45)
-  B.cuts(LAYOUT, TOP, "Via1", c[0] + 0.05, c[1] + 0.025, x - 0.05, c[3] - 0.025)
-  B.cuts(LAYOUT, TOP, "Via2", x + 0.05, c[1] + 0.05, c[2] - 0.05, c[3] + 0.4)
+  fc = path[:fc]
+  rect("Metal2", [c[0], fc[0]].min, c[1], [c[2], fc[1]].max, c[3] + FC_STRAP)
+  B.cuts(LAYOUT, TOP, "Via1", c[0] + 0.05, c[1] + 0.025, c[2] - 0.05, c[3] - 0.025)
 
   # follower emitter out to the e lane
   e = f[:e]
@@ -182,7 +185,7 @@ paths.each do |path|
   lane(outer, e[3], 62.8)
 
   # LOAD
-  low, high = resistor("rppd", x - 1.0, 108.0, 2.0, 4.2)
+  low, high = resistor("rppd", x - 1.0, 105.9, 2.0, 6.3)
   rect("Metal1", s0, high[1], s1, q[:c][3])
   rect("Metal1", [high[0], s0].min, high[1], [high[2], s1].max, high[3])
   pad_to_rail(low[0], low[1] - 1.0, low[2], low[3])
@@ -190,10 +193,22 @@ paths.each do |path|
   # LEVEL SHIFT RESISTOR
   # e head on top, d head below
   rs_x = path[:side] > 0 ? x - 1.5 : x + 0.5
-  low, high = resistor("rppd", rs_x, 95.0, 1.0, 10.4)
+  low, high = resistor("rppd", rs_x, 95.0, 1.0, 5.2)
   to_lane(high, outer)
   to_lane(low, path[:d])
 end
+
+# FOLLOWER COLLECTOR RESISTOR
+# RFC in the middle below the dividers: iovdd at the lower head, straight
+# into the rail, and fc at the upper on a Metal2 bar out to the fc lanes,
+# which rise beside the followers to their collector straps
+low, high = resistor("rppd", MIDDLE - 2.0, 98.5, 4.0, 2.9)
+pad_to_rail(low[0], low[1] - 1.0, low[2], low[3])
+fc_bar = [FC_LANE[0], high[1], WIDTH - FC_LANE[0], high[3] + 0.6]
+rect("Metal1", high[0], high[1], high[2], fc_bar[3])
+via1(high[0], high[1], high[2], fc_bar[3])
+rect("Metal2", *fc_bar)
+paths.each { |path| lane(path[:fc], fc_bar[1], path[:f][:c][3] + FC_STRAP) }
 
 holes << B.holes_for(B.via_stack(LAYOUT, TOP, *OUTP_STACK, OUTP_Y, "Metal2", "TopMetal2"))
 holes << B.holes_for(B.via_stack(LAYOUT, TOP, *OUTN_STACK, OUTN_Y, "Metal2", "TopMetal2"))
@@ -366,8 +381,9 @@ tie(MIDDLE - 8.0, 12.0, MIDDLE + 8.0, [MIDDLE - 6.0, MIDDLE, MIDDLE + 6.0])
 
 # SINKS
 # MS1 and MS2 mirrored over their degeneration resistors; the gates joined
-# on one Metal1 bar (kd)
-SINK_Y = 136.7
+# on one Metal1 bar (kd). Six fingers of 4 um keep the sinks narrow enough
+# for the degeneration resistors to stand between them.
+SINK_Y = 138.7
 core_tie_y = 134.6
 cell = B.device(LAYOUT, "ptap1", { "w" => "16.0u", "l" => "0.78u" })
 B.place(TOP, cell, MIDDLE - 8.0, core_tie_y)
@@ -377,8 +393,8 @@ B.place(TOP, cell, MIDDLE - 8.0, core_tie_y)
   B.cuts(LAYOUT, TOP, "Via2", x - 0.25, 133.05, x + 0.25, 133.8)
 end
 
-ms1 = mos("nmos", 6.0, SINK_Y, 24.0, 1.0, 4)
-ms2 = mos("nmos", WIDTH - 6.0 - 5.82, SINK_Y, 24.0, 1.0, 4)
+ms1 = mos("nmos", 6.0, SINK_Y, 24.0, 0.5, 6)
+ms2 = mos("nmos", WIDTH - 6.0 - 5.58, SINK_Y, 24.0, 0.5, 6)
 rect("Metal1", ms1[:gate][0], ms1[:gate][1], ms2[:gate][2], ms1[:gate][3])
 kd_bar = [ms1[:gate][0], ms1[:gate][1], ms2[:gate][2], ms1[:gate][3]]
 
@@ -390,22 +406,41 @@ kd_bar = [ms1[:gate][0], ms1[:gate][1], ms2[:gate][2], ms1[:gate][3]]
   to_lane([x0, y0, x1, y1], d)
 end
 
-# degeneration resistors, sources in at the lower head, vss out at the upper
+# degeneration resistors, the lower head level with the source bar, vss
+# out at the upper; the upper head stands below the vss rail, so Via2
+# starts at the rail's edge
 [[ms1, 12.5], [ms2, WIDTH - 12.5 - 2.0]].each do |ms, x|
-  low, high = resistor("rppd", x, SINK_Y + 1.8, 2.0, 1.2)
-  right = x > MIDDLE
-  bx = right ? low[2] - 0.3 : low[0]
-  edge = right ? ms[:source][0] : ms[:source][2]
-  rect("Metal1", [edge, bx].min, ms[:source][1], [edge, bx + 0.3].max, ms[:source][3])
-  rect("Metal1", bx, ms[:source][1], bx + 0.3, low[3])
+  source = ms[:source]
+  low, high = resistor("rppd", x, source[1] + 0.43, 2.0, 0.6)
+  rect("Metal1", [source[0], low[0]].min, source[1], [source[2], low[2]].max, source[3])
   pad_to_rail(high[0], high[1], high[2], 141.8, 140.0)
+end
+
+# FEED-FORWARD RESISTORS
+# RF1 and RF2 (rhigh) stand under the g and d lanes, each upper head level
+# with the kd bar. They keep off the npn pSD, which must not touch their own
+# pSD and nSD (Rhi.b). Each e lane runs up from its follower's emitter and
+# crosses under the d lane on Metal1 to the lower head.
+RF_X = 2.5
+RF_Y = 118.77
+TURN = [118.22, 118.62]
+[[RF_X, E1_LANE, kd_bar[0]], [WIDTH - RF_X - 0.5, E2_LANE, kd_bar[2]]].each do |x, e, kd_end|
+  low, high = resistor("rhigh", x, RF_Y, 0.5, 24.0)
+
+  # e at the lower head
+  lane(e, FOLLOWER_Y, TURN[1])
+  via1(e[0], TURN[0], e[1], TURN[1])
+  rect("Metal1", [low[0], e[0]].min, [low[1], TURN[0]].min, [low[2], e[1]].max, [low[3], TURN[1]].max)
+
+  # kd at the upper
+  rect("Metal1", [high[0], kd_end].min, [high[1], kd_bar[1]].min, [high[2], kd_end].max, [high[3], kd_bar[3]].max)
 end
 
 # MIRROR, REPLICA AND OUTPUT NMOS
 ROW_Y = 145.5
-mrn = mos("nmos", 6.0, ROW_Y, 1.0, 0.13, 1)
+mrn = mos("nmos", 6.0, ROW_Y, 0.6, 0.13, 1)
 mon = mos("nmos", 10.5, ROW_Y, 6.0, 0.13, 2)
-md = mos("nmos", 13.5, ROW_Y, 3.0, 1.0, 1)
+md = mos("nmos", 13.5, ROW_Y, 1.5, 0.5, 1)
 mbn = mos("nmos", WIDTH - 6.0 - 1.32, ROW_Y, 6.0, 0.13, 2, join: true)
 
 to_lane(mrn[:gate], G_LANE)
@@ -441,7 +476,7 @@ via1(md[:drain][0], kd_bar[1], md[:drain][2], kd_bar[3])
 # one well with its tie below the devices
 PMOS_Y = 166.0
 NTAP_Y = 163.5
-mrp = mos("pmos", 6.0, PMOS_Y, 0.5, 0.13, 1)
+mrp = mos("pmos", 6.0, PMOS_Y, 0.6, 0.13, 1)
 mc = mos("pmos", 7.6, PMOS_Y, 4.0, 0.5, 2)
 mop = mos("pmos", 10.5, PMOS_Y, 16.0, 0.13, 4)
 mbp = mos("pmos", WIDTH - 6.0 - 2.34, PMOS_Y, 16.0, 0.13, 4, join: true)

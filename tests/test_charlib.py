@@ -231,8 +231,11 @@ def test_converter_arc_is_read_from_its_own_cell(tmp_path):
 
 
 def test_converter_without_its_cell_fails(tmp_path):
+    buffer = charlib.measures((CASES / "good.out").read_text())
+    points = {(s, load): buffer for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
+    (tmp_path / "buffer.lib").write_text(charlib.liberty("tt", points))
     out = tmp_path / "c.v"
-    assert verilog_delays.main([str(ROOT / "liberty" / "bovra_tt.lib"), "-o", str(out), "--cell",
+    assert verilog_delays.main([str(tmp_path / "buffer.lib"), "-o", str(out), "--cell",
                                 "bovra_cml_to_cmos"]) == 1
     assert not out.exists()
 

@@ -7,7 +7,8 @@ ngspice's trig and targ measures on the same square wave, the duty from
 ngspice's measures of out's rising and falling crossings on the same 1010
 pattern, the supply current against the operating point with the input
 held, and the followers' level shift against the Vbe that the model
-reports at that operating point.
+reports at that operating point with the drops on the model's emitter and
+base resistances.
 """
 
 import os
@@ -89,9 +90,16 @@ def test_current_against_the_operating_point(printed):
 
 def test_level_shift_against_the_follower_vbe(printed):
     folder, _ = printed
+    # the junction's Vbe and the drops on the model's emitter and base
+    # resistances; at about 1.1 mA the emitter's 28.5 ohm adds some 31 mV
+    model = "@xconv.xqf2:npn13g2_nx_vbic"
+    device = "@q.xconv.xqf2.qnpn13g2"
     found = deck(folder, "shift", "0 0", [
         "alter vd dc = 0.1", "op",
         "let shift = v(xconv.c2) - v(xconv.e2)", 'echo "shift = $&shift"',
-        "let model = @q.xconv.xqf2.qnpn13g2[vbe]", 'echo "vbe = $&model"'])
+        f"let junction = {device}[vbe]", 'echo "vbe = $&junction"',
+        f"let drops = -{device}[ie] * {model}[re] + {device}[ib] * ({model}[rbx] + {model}[rbi])",
+        'echo "drops = $&drops"'])
     assert 0.7 < found["shift"] < 1.0
-    assert found["shift"] == pytest.approx(found["vbe"], abs=0.02)
+    assert 0.01 < found["drops"] < 0.1
+    assert found["shift"] == pytest.approx(found["vbe"] + found["drops"], abs=0.005)

@@ -150,6 +150,15 @@ def test_bisection_finds_the_highest_whole_rate():
 def test_bisection_fails_when_the_lowest_rate_fails():
     with pytest.raises(maxrate.RateError, match="lowest rate"):
         maxrate.maximum(lambda r: False, 1, 64)
+    with pytest.raises(maxrate.RateError, match="lowest rate"):
+        maxrate.maximum(lambda r: False, 5, 5)
+
+
+def test_lowest_rate_runs_only_when_nothing_above_it_passes():
+    assert 1 not in maxrate.maximum(lambda r: r <= 2, 1, 64)[1]
+    rate, tried = maxrate.maximum(lambda r: r <= 1, 1, 64)
+    assert rate == 1 and tried[-1] == 1 and tried.count(1) == 1
+    assert maxrate.maximum(lambda r: r <= 5, 5, 5) == (5, [5])
 
 
 @pytest.mark.parametrize("low, high", [(0, 10), (10, 5), (1.5, 10)])
@@ -172,8 +181,22 @@ def test_point_failing_at_the_corner_rate_is_searched_down():
     worst, rates, tried = maxrate.worst_rate(limits(corner=72, hot=65, cold=90), ["corner", "hot", "cold"], 1, 128)
     assert worst == 65
     assert rates == {"corner": 72, "hot": 65, "cold": 72}
-    assert rates_tried(tried, "hot")[:2] == [72, 1]
+    assert rates_tried(tried, "hot")[0] == 72
     assert max(rates_tried(tried, "hot")[1:]) <= 71
+    assert 1 not in rates_tried(tried, "hot")
+
+
+def test_point_just_below_the_corner_takes_one_more_run():
+    _, rates, tried = maxrate.worst_rate(limits(corner=13, hot=12), ["corner", "hot"], 4, 40)
+    assert rates["hot"] == 12
+    assert rates_tried(tried, "hot") == [13, 12]
+
+
+@pytest.mark.parametrize("highest", [4, 5, 6, 7, 9, 10, 11, 12])
+def test_downward_search_finds_every_rate_below_the_corner(highest):
+    _, rates, tried = maxrate.worst_rate(limits(corner=13, hot=highest), ["corner", "hot"], 4, 40)
+    assert rates["hot"] == highest
+    assert all(4 <= rate <= 13 for rate in rates_tried(tried, "hot"))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -32,8 +32,8 @@ INPUTS = (-0.6, -0.1, 0.1, 0.6)
 MEASURES = {
     "vce_pair": "v(xs.c1) - v(xs.et)",
     "vce_pair_n": "v(xs.c2) - v(xs.et)",
-    "vce_follower": "v(iovdd) - v(xs.e1)",
-    "vce_follower_n": "v(iovdd) - v(xs.e2)",
+    "vce_follower": "v(xs.fc) - v(xs.e1)",
+    "vce_follower_n": "v(xs.fc) - v(xs.e2)",
     "headroom_sink": "v(xs.d1) - v(xs.s1) - @n.xs.xms1.nsg13_lv_nmos[vdss]",
     "headroom_sink_n": "v(xs.d2) - v(xs.s2) - @n.xs.xms2.nsg13_lv_nmos[vdss]",
     "headroom_source": "v(vdd) - v(xs.kd) - @n.xs.xmc.nsg13_lv_pmos[vdss]",
