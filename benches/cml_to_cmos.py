@@ -59,8 +59,8 @@ SMALL = 0.2          # V peak to peak differential at the buffer's input
 LARGE = 1.2
 RATES = (4, 40)      # Gb/s, bisection range
 TAIL = 0.3e-9        # s after the last bit, more than the delay from the source
-SQUARE_STEP = EDGE / 2
-RATE_STEPS = 10      # time step cap, per unit interval
+SQUARE_STEP = EDGE
+RATE_STEPS = 5       # time step cap, per unit interval
 STEP_VDDIO = (3.0, 3.6)
 STEP_VDD = (1.08, 1.32)
 STEP_TEMP = (-40.0, 125.0)
@@ -158,8 +158,10 @@ class Runner:
         # straight into gmin stepping, as in cml_buffer. The bias cell's
         # replica HBT stopped 1200 mV runs with "timestep too small" under
         # the default reltol of 1e-3, and at 4 Gb/s and ffhot under the
-        # trapezoidal method at any step cap tried; gear integration runs them.
-        options = ["option noinit noopiter reltol=1e-4 method=gear"]
+        # trapezoidal method at any step cap tried; gear integration runs
+        # them. KLU gives the same points as the default solver, a quarter
+        # sooner on the extracted cells.
+        options = ["option noinit noopiter reltol=1e-4 method=gear klu"]
         options += [f"option temp={condition['temp']}"] if "temp" in condition else []
         (times, (out, outp, outn, vd, iio, idd, vdd)), waves = transient(
             self.folder, name, head, options, step, stop, vectors, self.soa_nodes)

@@ -116,12 +116,12 @@ Each case was run as one stand-in circuit at one corner with ``make review``. Wh
      - 3.0 V iovdd is simulated only hot and -40 C only at 3.6 V. Two stand-in emitter followers shift to 1.02 to 1.04 V at 3.0 V and -40 C, 0.29 V below the lowest simulated level (1.31 V at ss). The case's own figures at -40 C were high, as Vbe there is 0.87 to 0.89 V.
      - moderate
      - Within each process corner, the buffer, converter and demonstrator benches step iovdd, vdd and temperature on their own and report the worst figure.
-     - cml_buffer steps iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) on their own at each corner and reports the worst figure; vdd reaches no device of the buffer or its bias cell. cml_to_cmos and demo_link are not built.
+     - cml_buffer steps iovdd (3.0 and 3.6 V) and temperature (-40 and 125 C) on their own at each corner and reports the worst figure; vdd reaches no device of the buffer or its bias cell. cml_to_cmos steps iovdd, vdd (1.08 and 1.32 V) and temperature on their own at each corner and reports the worst (signoff run of commit 35e4739). demo_link is not built.
    * - R2-4
      - The rows name no input amplitude. In the stand-in pair at 3.6 V and 125 C, the tail's Vce reached 1.72 V at 1200 mV peak-to-peak against 1.6 V, and 1.49 V at 200 mV, so the 0.8 V rule bounds the sum and not each Vce.
      - serious
      - Rate, duty and SOA at both 200 mV and 1200 mV peak-to-peak differential at the pads, worst reported; each HBT's Vce budgeted on its own.
-     - cml_buffer runs rate and SOA at both amplitudes and reports the worse, with each device's terminal voltages judged on their own. cml_to_cmos and demo_link are not built.
+     - cml_buffer runs rate and SOA at both amplitudes and reports the worse, with each device's terminal voltages judged on their own. cml_to_cmos runs rate, duty and SOA at both amplitudes in every condition (signoff run of commit 35e4739). demo_link is not built.
    * - R2-5
      - The maximum-rate method looks only at the eye, so a converter that swallows isolated bits can still show an open eye and pass a rate above its true limit. This held by reading the plan's definition; no simulation serves until the method exists.
      - serious
@@ -156,7 +156,7 @@ The plan for the step after the first release's cells was read against the requi
      - Two stacked followers with collectors on iovdd put 1.65 to 1.98 V on the lower follower's Vce at every corner, and sources mirrored from the bias track keep 0.1 to 0.27 V of headroom.
      - serious
      - One follower a side, or the second follower's collector on the first one's emitter; sources biased apart where needed; a Vce and headroom budget before layout.
-     - The converter as built has one follower a side over a resistor, after a gain pair whose bases sit on dividers to 0.85 of outp and outn, with degenerated sinks that a common-mode loop sets. Its budget (datasheet, bovra_cml_to_cmos) gives at most 1.46 V of pair Vce and 1.51 V of follower Vce at 3.0 V and -40 C and at 3.6 V and 125 C. The sinks and the loop's source run out of headroom at the extremes of the swing (-0.01 to -0.33 V), which the budget states; the bench's figures are in the datasheet, and those that miss stand on the pending list.
+     - The converter as built has one follower a side over a resistor, with its collector on fc below iovdd, after a gain pair whose bases sit on dividers to 0.85 of outp and outn, with degenerated sinks that a feed-forward from the follower emitters sets and a common-mode loop trims. Its budget (datasheet, bovra_cml_to_cmos, from benches/review/cml_to_cmos_budget.py on commit 35e4739) gives at most 1.45 V of pair Vce and 1.40 V of follower Vce at 3.0 V and -40 C and at 3.6 V and 125 C. The sinks and the loop's source run out of headroom at the extremes of the swing (-0.08 to -0.27 V), which the budget states. The bench's transients take the pair's Vce past 1.6 V on the edges at ff and ffhot; those figures and the others that miss stand on the pending list.
    * - R3-4
      - bovra_filler_10 and bovra_corner have ports but no Verilog and no bench, so the logic check stops on them, and one fixed filler track set fits no place in the slice.
      - serious
@@ -166,5 +166,5 @@ The plan for the step after the first release's cells was read against the requi
      - CI took 1300 s on two cores with seven cells, the spec check 960 s of it, over the share planned for all benches.
      - serious
      - Bisect once in each corner and check every other step and amplitude with one PRBS7 at that rate; re-split the budget from measured items.
-     - cml_buffer bisects once in each corner, at the corner itself at 200 mV, and checks every step and the 1200 mV input with one PRBS7 at that rate, bisecting below it only where one fails (bovra.maxrate.worst_rate). Its figures did not change at any corner. The CI budget note holds the CI run's items on two cores.
+     - cml_buffer and cml_to_cmos bisect once in each corner, at the corner itself at 200 mV, and check every step and the 1200 mV input with one PRBS7 at that rate, searching below it only where one fails, in steps down of 1, 2, 4 and so on and then by bisection (bovra.maxrate.worst_rate). cml_buffer's figures did not change at any corner. The CI budget note holds the CI run's items on two cores.
 
