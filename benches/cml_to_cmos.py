@@ -159,9 +159,8 @@ class Runner:
         # replica HBT stopped 1200 mV runs with "timestep too small" under
         # the default reltol of 1e-3, and at 4 Gb/s and ffhot under the
         # trapezoidal method at any step cap tried; gear integration runs
-        # them. KLU gives the same points as the default solver, a quarter
-        # sooner on the extracted cells.
-        options = ["option noinit noopiter reltol=1e-4 method=gear klu"]
+        # them.
+        options = ["option noinit noopiter reltol=1e-4 method=gear"]
         options += [f"option temp={condition['temp']}"] if "temp" in condition else []
         (times, (out, outp, outn, vd, iio, idd, vdd)), waves = transient(
             self.folder, name, head, options, step, stop, vectors, self.soa_nodes)

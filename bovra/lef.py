@@ -25,6 +25,7 @@ BOUNDARY = (189, 4)  # prBoundary
 
 POWER = {"iovdd", "vdd", "esd"}
 GROUND = {"iovss", "vss"}
+LOGIC = {"out"}                   # full-swing CMOS, routed as a signal in the core
 # signal pins of cells with logic, as their Verilog and Liberty give them;
 # every other pin is INOUT
 DIRECTIONS = {
@@ -177,6 +178,8 @@ def use(net):
         return "POWER"
     if net in GROUND:
         return "GROUND"
+    if net in LOGIC:
+        return "SIGNAL"
     return "ANALOG"
 
 

@@ -333,3 +333,8 @@ def test_cell_with_logic_gets_its_directions(tmp_path):
     pins, _ = parse(lef.abstract(save(layout, tmp_path / "test.gds")))
     assert {net: pins[net]["DIRECTION"] for net in pins} == {
         "inp": "INPUT", "outp": "OUTPUT", "iovdd": "INOUT", "vss": "INOUT", "padp": "INOUT"}
+
+
+def test_converter_output_is_a_signal_and_the_pairs_are_analog():
+    assert lef.use("out") == "SIGNAL"
+    assert [lef.use(net) for net in ("outp", "outn", "inp", "bias")] == ["ANALOG"] * 4
