@@ -394,7 +394,7 @@ The first rc extraction of the drawn cell (commit 0ee974b) did not behave as the
 
 On that extraction, with the buffer and bias cell extracted too, the bench at the corners alone (no steps, run by hand) gives 82.8 ps, 8 Gb/s, 59.0 and 61.7% and 2.46 mA at tt, and 62.0 ps, 9 Gb/s, 47.4 and 66.2% and 3.14 mA at ff, where the SOA margin is -0.104 V from the pair's Vce (1.704 V against 1.6 V, in one of its runs). At ss and ffhot out does not follow 1010 at 10 Gb/s; at ss it hovers between 0.5 and 0.97 V. At the corners alone the drawn cell is 24 ps slower than its schematic at tt and 19 ps at ff; which of its parasitics cost most is not found yet. The cell stays out of signoff/bovra.toml until it meets more of its rows and its bench fits the CI time, and the Liberty view is not made (bovra/charlib.py takes the converter with --converter only).
 
-Bench conditions. benches/cml_to_cmos.py drives the buffer from 50 ohm a side about vcm, with the bias cell, buffer and converter in one deck, and loads out with 20 fF. One run per condition holds a 1 GHz square wave at 200 mV for the delay, then 1010 at 10 Gb/s at 200 mV and at 1200 mV for the duty, read over the last four periods of each part, then one pass of PRBS7 at 10 Gb/s and 200 mV, over which the converter's own iovdd and vdd current is averaged. That run's time step is capped at 10 ps. The rate is the maximum-rate method on out less half vdd, against a swing of vdd, sampled at the source-to-out delay plus half a unit interval, searched once at the corner between 4 and 40 Gb/s and checked at every step and amplitude as cml_buffer does, with the time step capped at a fifth of a unit interval. Every run uses a reltol of 1e-4 and gear integration, since the bias cell's replica HBT stopped 1200 mV runs with "timestep too small" under the default reltol and, at 4 Gb/s and ffhot, under trapezoidal integration at every step cap tried (25, 10 and 6.25 ps). tests/test_cml_to_cmos_hand.py checks, at tt on the schematics, the delay against ngspice's trig and targ measures (within 3%), the duty against ngspice's when measures of out's crossings (within 1 point), the current against the operating point with the input held (above it and within 30%), and the followers' level shift against the Vbe that the model reports at that operating point plus the drops on the model's emitter and base resistances (within 5 mV; the emitter's 28.5 ohm adds about 31 mV at 1.1 mA).
+Bench conditions. benches/cml_to_cmos.py drives the buffer from 50 ohm a side about vcm, with the bias cell, buffer and converter in one deck, and loads out with 20 fF. One run per condition holds a 1 GHz square wave at 200 mV for the delay, then 1010 at 10 Gb/s at 200 mV and at 1200 mV for the duty, read over the last four periods of each part, then one pass of PRBS7 at 10 Gb/s and 200 mV, over which the converter's own iovdd and vdd current is averaged. That run's time step is capped at 10 ps. The rate is the maximum-rate method on out less half vdd, against a swing of vdd, sampled at the source-to-out delay plus half a unit interval, searched once at the corner between 4 and 40 Gb/s and checked at every step and amplitude as cml_buffer does, with the time step capped at a tenth of a unit interval (at a fifth, a 16 Gb/s run at ff and 125 C stopped with "timestep too small" in the pair's HBT). Every run uses a reltol of 1e-4 and gear integration, since the bias cell's replica HBT stopped 1200 mV runs with "timestep too small" under the default reltol and, at 4 Gb/s and ffhot, under trapezoidal integration at every step cap tried (25, 10 and 6.25 ps). tests/test_cml_to_cmos_hand.py checks, at tt on the schematics, the delay against ngspice's trig and targ measures (within 3%), the duty against ngspice's when measures of out's crossings (within 1 point), the current against the operating point with the input held (above it and within 30%), and the followers' level shift against the Vbe that the model reports at that operating point plus the drops on the model's emitter and base resistances (within 5 mV; the emitter's 28.5 ohm adds about 31 mV at 1.1 mA).
 
 ### The 1.32 V limit of the 1.2 V devices
 
