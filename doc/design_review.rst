@@ -166,5 +166,5 @@ The plan for the step after the first release's cells was read against the requi
      - CI took 1300 s on two cores with seven cells, the spec check 960 s of it, over the share planned for all benches.
      - serious
      - Bisect once in each corner and check every other step and amplitude with one PRBS7 at that rate; re-split the budget from measured items.
-     - cml_buffer and cml_to_cmos bisect once in each corner, at the corner itself at 200 mV, and check every step and the 1200 mV input with one PRBS7 at that rate, searching below it only where one fails, in steps down of 1, 2, 4 and so on and then by bisection (bovra.maxrate.worst_rate). cml_buffer's figures did not change at any corner. The CI budget note holds the CI run's items on two cores.
+     - cml_buffer and cml_to_cmos bisect once in each corner, at the corner itself at 200 mV, and check every step and the 1200 mV input with one PRBS7 at that rate, searching below it only where one fails, in steps down of 1, 2, 4 and so on and then by bisection (bovra.maxrate.worst_rate). cml_buffer's figures did not change at any corner (sign-off run of commit a57c451). The CI budget note holds the CI run's items on two cores.
 

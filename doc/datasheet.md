@@ -340,7 +340,7 @@ Each figure is the worst of the corner and of the corner with iovdd (3.0 and 3.6
 
 The cell is 20 um wide, 3600 um2; the extracted wiring is 210 fF, of which about 16 fF on each input, 3 fF of it to the output of its own HBT. With the bias track from edge to edge and the shield tied, the bench figures came out as before to the digits given.
 
-Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py. It is bisected once in each corner, at the corner itself at 200 mV. Every step and the 1200 mV input then run one PRBS7 at that rate, and a point that fails there is bisected below it (bovra.maxrate.worst_rate), so the figure is the least over the steps and both amplitudes wherever pass or fail is monotonic in rate. The eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs and a 1200 mV square wave. A corner takes 20 to 39 transients (36 to 60 when each step was bisected on its own). `signoff sim signoff/bovra.toml cml_buffer` gave the same five figures at every corner before and after this change, to every printed digit. The operating points go straight into gmin stepping (ngspice's noopiter), since the first plain Newton step met a singular matrix at some steps and the log check fails any run that shows one.
+Bench conditions. benches/cml_buffer.py feeds the buffer from bovra_cml_bias (its extraction, by `signoff extract` into the run's folder), drives it from 50 ohm on each side with a differential source about vcm, and loads each output with 20 fF. Swing, delay and supply current come from a 500 MHz square wave of 200 mV peak to peak differential with 10 ps edges: the settled output levels, the slower of the rising and falling input-to-output crossings, and the buffer's mean current from iovdd. The maximum rate is the highest whole rate from 1 to 128 Gb/s at which PRBS7 sent twice (edges a fifth of a unit interval) passes bovra/maxrate.py. It is bisected once in each corner, at the corner itself at 200 mV. Every step and the 1200 mV input then run one PRBS7 at that rate, and a point that fails there is searched below it in steps down of 1, 2, 4 and so on, then by bisection (bovra.maxrate.worst_rate), so the figure is the least over the steps and both amplitudes wherever pass or fail is monotonic in rate. A search's lowest rate is run only when nothing above it passes. The eye is sampled at the measured delay plus half a unit interval and must be open by half the measured swing and half a unit interval, with every bit right. The SOA margin is the least of every device's margins (bovra/soa.py) over all of these runs and a 1200 mV square wave. A corner takes 20 to 39 transients (36 to 60 when each step was bisected on its own). `signoff sim signoff/bovra.toml cml_buffer` gave the same five figures at every corner before and after the search was first split this way, to every printed digit, and the sign-off run of commit a57c451, with the downward steps and the lowest rate run last, gave the table's figures again at every corner. The operating points go straight into gmin stepping (ngspice's noopiter), since the first plain Newton step met a singular matrix at some steps and the log check fails any run that shows one.
 
 Second simulations, in tests/test_cml_buffer_hand.py at tt on the schematics, with the bench at the corner alone: swing and current against operating points at plus and minus 100 mV of input (within 5% and 3%), delay against ngspice's trig and targ measures on the same square wave (within 5%), the SOA margin against ngspice's own max measures of each HBT's Vce and Vbe on the 1200 mV square wave (within 0.01 V; a DC sweep of the input gives about 0.15 V more margin, as the square wave's 10 ps edges overshoot), and the maximum rate by judging the eye again with a finer time step at the reported rate, which passes, and one above it, which fails.
 
@@ -376,25 +376,27 @@ Each HBT's Vce and each source's headroom at 3.0 V and -40 C and at 3.6 V and 12
 
 Every HBT stays under 1.6 V of Vce. The collectors swing about 0.9 V (0.79 V at ss, 1.03 V at ff, operating points with outp and outn 0.2 V apart), which would take a follower with its collector on iovdd past 1.6 V, so the followers' collectors sit on fc, 0.36 to 0.45 V below iovdd through XRFC. The sources do not keep their headroom. At the low extreme of the swing a sink enters its linear region, which costs nothing there, since the node has already fallen. At 3.6 V and 125 C the loop's source runs out of range too, but the feed-forward carries the sinks' current and the common mode stays between 0.54 and 0.63 V in both conditions.
 
-### Bench figures on the schematics
+### Sign-off figures
 
-The cell is not signed off yet, so signoff has not run its bench on the extractions. These figures come from benches/cml_to_cmos.py on the tree committed as 0ee974b, run by hand on the three cells' schematics with every step at each corner (SIGNOFF_NETLIST naming the converter's schematic, one ngspice thread a corner).
+`signoff sim signoff/bovra.toml cml_to_cmos` on commit 69e0c22, one corner a core, on the rc extractions of the three cells. Each figure is the worst of the corner and its steps. A corner took 741 s (ss) to 1638 s (ff) and 23 to 36 transients.
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| cml_to_cmos delay_ps | 68.7 | 104.6 | 53.6 | 63.2 | at most 80 |
-| cml_to_cmos max_rate_gbps | 11 | 6 | 11 | 8 | at least 12 (stretch 16) |
-| cml_to_cmos duty_pct | 46.2 to 55.4 | 8.6 to 69.5 | 45.0 to 58.7 | 30.3 to 76.6 | 42 to 58 |
-| cml_to_cmos i_supply_ma | 2.82 | 2.50 | 3.42 | 3.42 | at most 5 |
-| cml_to_cmos soa_margin_v | -0.081 | -0.055 | -0.100 | -0.094 | at least 0 |
+| cml_to_cmos delay_ps | 77.7 | 107.3 | 66.4 | 57.8 | at most 80 |
+| cml_to_cmos max_rate_gbps | 11 | 7 | 12 | 14 | at least 12 (stretch 16) |
+| cml_to_cmos duty_pct | 41.8 to 51.3 | 33.1 to 55.3 | 42.7 to 53.5 | 45.6 to 56.3 | 42 to 58 |
+| cml_to_cmos i_supply_ma | 3.72 | 3.40 | 4.29 | 4.29 | at most 5 |
+| cml_to_cmos soa_margin_v | -0.071 | -0.024 | -0.199 | -0.148 | at least 0 |
 
-Only the current meets its limit everywhere. At the corners alone the delays are 58.7, 87.2, 43.0 and 38.6 ps and the rates 13, 8, 17 and 11 Gb/s. The misses gather at the steps. At ss with iovdd at 3.6 V the duty falls to 9% and the delay rises to 102 ps, and at ffhot the iovdd and vdd steps take the duty to 77% and 30%. There the common-mode loop has run out of range (its source's headroom in the budget above), so the shifted pair sits off the inverter's trip point, and one inverter on a swing of about 0.4 V turns slowly in one direction. The SOA margin is set by the output NMOS, whose drain passes the rails on its edges (1.375 to 1.42 V drain to source), as the kit's own sg13g2_buf_4 does below. A corner took 451 to 1020 s on one core, 34 to 63 transients, against the 7 minutes on two cores that the CI budget gives this bench.
+The current meets its limit everywhere, the delay everywhere but ss, and the rate and duty at ff and ffhot. At tt the rate falls to 11 Gb/s with iovdd at 3.0 V, and the duty to 41.8% at -40 C. At ss the corner alone reads 93.3 ps and 9 Gb/s, and -40 C is the worst step (107.3 ps, 7 Gb/s, duty 33.6%). There the output inverter's PMOS turns on slowly on a 1.08 V supply, and the 1010 pattern at 10 Gb/s no longer reaches the rails, so its duty follows the slower edge. With iovdd at 3.6 V at ss the duty falls to 33%. The SOA margin is set by two transients. The output NMOS sees its drain pass the rails on its edges (1.344 V drain to source against 1.32 V at ss), as the kit's own sg13g2_buf_4 does below. The gain pair's Vce rises past 1.6 V on the input edges (1.80 V at ff, 1.75 V at ffhot, 1.67 V at tt), which the static budget above (at most 1.45 V) does not show. The misses stand on the pending list with these figures.
+
+The drawn cell is slower than its schematic. At ss with every step, benches/cml_to_cmos.py run by hand on the three schematics (this schematic, with the bench's step caps of commit 35e4739) gives 70.9 ps, 12 Gb/s and a duty of 39.6 to 48.7% (the -40 C step the worst for delay and rate), against 107.3 ps, 7 Gb/s and 33.1 to 55.3% on the extractions. Which parasitics cost most is not found yet.
 
 The first rc extraction of the drawn cell (commit 0ee974b) did not behave as the schematic. At ffhot, with outp and outn held at 3.25 and 3.59 V, almost every piece of the cell's own iovss wiring sat 0.75 to 0.80 V above the iovss port, and out stayed at 1.15 V where the schematic gives 0.13 V. Magic took the upper iovss rail piece, to which the core's substrate tie is wired, into the substrate node, so the tail resistor, the dividers and the ties returned their current through kilo-ohms of substrate until NMOS bulk junctions conducted into vss. DRC and LVS do not see this. Commit 5852560 straps those heads onto the rail through via stacks to its Metal4, and widens the iovdd, vss and vdd returns. In the same operating point every supply piece is now within 9.1 mV of its port and out reads 0.24 V (a `signoff extract` of the cell on a copy of the project with the cell listed, where DRC and LVS also pass with 33 devices and 9 ports).
 
-On that extraction, with the buffer and bias cell extracted too, the bench at the corners alone (no steps, run by hand) gives 82.8 ps, 8 Gb/s, 59.0 and 61.7% and 2.46 mA at tt, and 62.0 ps, 9 Gb/s, 47.4 and 66.2% and 3.14 mA at ff, where the SOA margin is -0.104 V from the pair's Vce (1.704 V against 1.6 V, in one of its runs). At ss and ffhot out does not follow 1010 at 10 Gb/s; at ss it hovers between 0.5 and 0.97 V. At the corners alone the drawn cell is 24 ps slower than its schematic at tt and 19 ps at ff; which of its parasitics cost most is not found yet. The cell stays out of signoff/bovra.toml until it meets more of its rows and its bench fits the CI time, and the Liberty view is not made (bovra/charlib.py takes the converter with --converter only).
-
 Bench conditions. benches/cml_to_cmos.py drives the buffer from 50 ohm a side about vcm, with the bias cell, buffer and converter in one deck, and loads out with 20 fF. One run per condition holds a 1 GHz square wave at 200 mV for the delay, then 1010 at 10 Gb/s at 200 mV and at 1200 mV for the duty, read over the last four periods of each part, then one pass of PRBS7 at 10 Gb/s and 200 mV, over which the converter's own iovdd and vdd current is averaged. That run's time step is capped at 10 ps. The rate is the maximum-rate method on out less half vdd, against a swing of vdd, sampled at the source-to-out delay plus half a unit interval, searched once at the corner between 4 and 40 Gb/s and checked at every step and amplitude as cml_buffer does, with the time step capped at a tenth of a unit interval (at a fifth, a 16 Gb/s run at ff and 125 C stopped with "timestep too small" in the pair's HBT). Every run uses a reltol of 1e-4 and gear integration, since the bias cell's replica HBT stopped 1200 mV runs with "timestep too small" under the default reltol and, at 4 Gb/s and ffhot, under trapezoidal integration at every step cap tried (25, 10 and 6.25 ps). tests/test_cml_to_cmos_hand.py checks, at tt on the schematics, the delay against ngspice's trig and targ measures (within 3%), the duty against ngspice's when measures of out's crossings (within 1 point), the current against the operating point with the input held (above it and within 30%), and the followers' level shift against the Vbe that the model reports at that operating point plus the drops on the model's emitter and base resistances (within 5 mV; the emitter's 28.5 ohm adds about 31 mV at 1.1 mA).
+
+Liberty and Verilog. bovra/charlib.py (make liberty) characterises the converter on its extraction at the four corners on the buffer's grid (input slews 10, 30 and 60 ps, loads 5, 20 and 50 fF on out), with outp and outn ramped as a complement between vddio - 0.2 and vddio - 0.1 V, the levels that the buffer's logic check holds its outputs to, and bias held at vddio - 1.2 V. out is timed against the rails of vdd, the library's thresholds, because at ffhot it settles some tens of millivolts short of vdd. The typical corner's middle point gives 67.1 ps rising and 97.6 ps falling (the Verilog model's specify delays). They are longer than the bench's, whose buffer drives the converter with about twice that step. signoff's logic, liberty and arcs checks pass on both cells at all four corners (sign-off run of commit a57c451). The logic check holds the bias port at vddio - 1.2 V, since the track's extracted capacitance alone left the node singular at the operating point. The LEF gives out as a SIGNAL pin and outp and outn as analog inputs.
 
 ### The 1.32 V limit of the 1.2 V devices
 
