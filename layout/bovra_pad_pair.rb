@@ -44,6 +44,12 @@ DN_X = 41.14
 # start there, so that no track runs past its stack
 COLUMN = [74.0, 75.5]
 COLUMN_CLEAR = 2.0               # esd Metal2 kept this far from a column
+# The track stack reaches left of the column over R_ESD's first segment.
+# The termination's current crosses it, and a stack as narrow as the
+# column put about 9 ohm of cuts in series with each leg.
+STACK_W = 6.0
+STACK_H = 1.6
+STACK_CLEAR = 1.5                # rail holes widened on Metal3 to Metal5, for pad capacitance
 
 # D1, iovdd to esd, standing under the iovdd rail in a closed ntap ring;
 # its anode rises through a gap between two esd strips
@@ -230,7 +236,9 @@ PADS.each do |pad|
   track_y = B::TRACKS.fetch(pad[:net])[0].sum / 2
   input_y = B::TRACKS.fetch(pad[:input])[0].sum / 2
   rect(layout, top, "Metal1", col_x0, 0, col_x1, track_y)
-  holes << B.holes_for(B.via_stack(layout, top, col_x0, col_x1, track_y, "Metal1", "TopMetal2"))
+  stack_x0 = col_x1 - STACK_W
+  holes << B.holes_for(B.via_stack(layout, top, stack_x0, col_x1, track_y, "Metal1", "TopMetal2", STACK_H),
+                       extra: STACK_CLEAR)
 
   # R_ESD
   resistor = B.device(layout, "rppd", { "w" => "#{R_W}u", "l" => "#{R_L}u" })
@@ -246,7 +254,8 @@ PADS.each do |pad|
   rect(layout, top, "Metal1", r_x0 + 0.02, r_y0 - 0.43, r_x1 - 0.02, r_y0 - 0.13)
   rect(layout, top, "Metal1", col_x0, r_y0 + R_L + 0.13, col_x1, input_y + 0.4)
   holes << B.holes_for(B.via_stack(layout, top, col_x0, col_x1, input_y, "Metal1", "TopMetal2"))
-  starts[pad[:net]] = starts[pad[:input]] = col_x0
+  starts[pad[:net]] = stack_x0
+  starts[pad[:input]] = col_x0
 end
 
 # D1

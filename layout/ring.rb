@@ -185,11 +185,13 @@ module BovraRing
     landings
   end
 
-  # Clearance around each landing on a rail layer.
-  def self.holes_for(landings)
+  # Clearance around each landing on a rail layer. `extra` widens it on the
+  # thin metals, where a signal's landing would otherwise couple to the rail
+  # across the least space.
+  def self.holes_for(landings, extra: 0.0)
     holes = Hash.new { |hash, key| hash[key] = RBA::Region.new }
     landings.each do |metal, landing|
-      space = (RAIL_SPACE.fetch(metal) / DBU).round
+      space = ((RAIL_SPACE.fetch(metal) + (metal.start_with?("Top") ? 0.0 : extra)) / DBU).round
       holes[metal].insert(landing.enlarged(space, space))
     end
     holes
