@@ -168,3 +168,20 @@ The plan for the step after the first release's cells was read against the requi
      - Bisect once in each corner and check every other step and amplitude with one PRBS7 at that rate; re-split the budget from measured items.
      - cml_buffer and cml_to_cmos bisect once in each corner, at the corner itself at 200 mV, and check every step and the 1200 mV input with one PRBS7 at that rate, searching below it only where one fails, in steps down of 1, 2, 4 and so on and then by bisection (bovra.maxrate.worst_rate). cml_buffer's figures did not change at any corner (sign-off run of commit a57c451). The CI budget note holds the CI run's items on two cores.
 
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 22 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U-1
+     - The slice's pads saw about 145 ohm; each pad's Metal1 column and track stack added about 22 ohm a leg.
+     - serious
+     - Wider track stacks; the column stays within pad_capacitance.
+     - slice_termination, pending at 121.8 to 134.4 ohm.

@@ -27,6 +27,8 @@ The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1
 | c_tap_pf | 5.61 | 5.36 | 5.86 | 5.80 | at least 3.2 (own row) |
 | balance_pct, worst of 30 mismatch samples | 0.93 | | | | at most 2 |
 
+Seen from the pads of the slice array, the line sees the pad pair's wiring in series with each leg. slice_termination reads the slice array's rc netlist with its supplies at the corner, drives 1 mA into padp and out of padn at the pad ports, and leaves every other port open, so vcm comes from bovra_cml_bias. It reads 129.7, 134.4, 124.8 and 121.8 ohm at tt, ss, ff and ffhot (`signoff sim` on commit 5499dec), against the same 90 to 110 ohm, and the row stands on the pending list. The pad pair's wiring adds 14.0 ohm a leg at tt (129.7 against 101.7 ohm), most of it the Metal1 column from each pad to its track (bovra_pad_pair). The legs cannot be shortened to make up for it, because the cell alone would then fall under 90 ohm at ffhot.
+
 Without mismatch the legs differ by 0.24% at tt, from the wiring of the two pad stacks. The cell is 20 um wide and 3600 um2, two thirds of the 30 um the plan first allowed. The extracted wiring is 26.5 fF on each of padp and padn and 441 fF on the whole cell.
 
 During a positive pad zap, vcm follows the pad through one leg. In the second review's stand-in (R2-2, `make review`) vcm reached 7.07 V within 0.4 ns, and the decoupling gate oxide sees that voltage. pad_zap, which is not built yet, must hold the termination and the bias cell inside the zapped circuit and judge this gate against its transient limit.
@@ -125,7 +127,7 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 - Dp and Dn: strips of 28.6 um by 0.64 um side by side over the pin, Dp on the side nearer the bus clamp. Each has 58.48 um of junction perimeter, the kit's 2 kV diode's 58.08 um (diodevdd_2kv in the kit's ESD model file), on 18.3 um2 of area where that diode has 35 um2. Perimeter is the plan's sizing rule; area is pad capacitance: with strips of the kit diode's 1.26 um width the first layout read 180 fF a pad at tt. Each strip lies in a U-shaped tie, ptap for Dn and ntap in an NWell for Dp, that opens towards the pin, so the pad reaches the strip on Metal1 from below. Dn's tie is stacked into the lower iovss rail, Dp's into the esd strips.
 - esd: Metal1 and Metal2 strips, each under the 30 um at which the kit asks for slits (Slt.c), rise from a band over the diodes to a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track. Bands of Via1 join the strips every 10 um, and the cuts stand in blocks of 5 um, as in bovra_clamp_bus.
 - D1: the same strip standing upright under the lower iovdd rail piece (x 29.2, y 68 to 96.6) in a closed ntap ring, whose Metal1 joins the esd strips; its anode rises through the gap between two strips into the rail.
-- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn). R_ESD is two rppd segments in series, w 10 um and l 5.4 um each (about 294 ohm), the first standing left of the column below the track stack with the pad's node on its lower head, the second over the column above the stack with the input on its upper head; the input track's stack (inp or inn) sits on top. These four tracks start at the columns and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
+- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn). The termination's current crosses that stack, so it reaches 6 um left of the column over R_ESD's first segment, with 42 cuts on each of Via1 to Via4, six TopVia1 and three TopVia2, and the rail holes around it are 1.5 um wider than the least space on Metal3 to Metal5, which saves 1.7 fF on padp. The column itself is 105 squares of Metal1, about 11.6 ohm at the extraction's 110 mohm a square, in series with each leg of the termination, and it runs under the rails, where only Metal1 and Metal2 are free. Each 1.5 um of extra width adds about 16 fF to the pad (a 3 um column read 95.6 fF of extracted wiring on padp against 80.0 fF, both with the earlier narrow stack), so the column stays 1.5 um wide within pad_capacitance, and the termination seen from the pads misses its window (bovra_termination). R_ESD is two rppd segments in series, w 10 um and l 5.4 um each (about 294 ohm), the first standing left of the column below the track stack with the pad's node on its lower head, the second over the column above the stack with the input on its upper head; the input track's stack (inp or inn) sits on top. These four tracks start at their stacks and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
 - R_ESD was about 100 ohm (one segment of l 3.6 um) in the first release. The zap study (Pad zaps, below) set it together with the secondary clamp's diodes. At 100 ohm the input HBT passes its current limit in a positive pad-to-iovdd zap whatever the upper diodes' return, and with the diodes that the node capacitance allows, about 200 ohm still leaves 1.63 V of reverse Vbe on the input pair in a pad-to-pad zap at tt, against 1.6 V. R_ESD and the input node's capacitance form a pole that demo_link will judge; by hand, with about 100 fF on the node, it lies near 5 GHz.
 - The substrate is tied to iovss only, by Dn's ties.
 
@@ -140,12 +142,12 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| pad_cap c_pad_ff, padp / padn | 139.5 / 129.6 | 142.6 / 132.7 | 137.6 / 127.7 | 142.2 / 132.3 | at most 150 |
+| pad_cap c_pad_ff, padp / padn | 141.8 / 131.5 | 144.9 / 134.6 | 139.9 / 129.6 | 144.5 / 134.3 | at most 150 |
 | pad_leak i_leak_na, both pads | 0.277 | 1.45 | 0.055 | 2.07 | at most 50 |
 | pad_esd_size perimeter_um | 58.48 | 58.48 | 58.48 | 58.48 | at least 58 |
 | pad_path r_path_ohm, padp / padn | 0.900 / 0.912, one extraction | | | | at most 1.0 |
 
-The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 80.0 fF on padp and 70.1 fF on padn (padp's track is 80 um longer), 18.5 fF and 6.3 fF on inp and inn, and 2739 fF on the whole cell, most of it on esd. The two R_ESD segments added 3.4 fF to each pad's capacitance at tt over the first release's one (136.1 and 126.4 fF then), from the rppd model's own capacitance on the longer bodies rather than from wiring.
+The figures in the table come from `signoff sim` of each bench on commit 5499dec. The cell is 160 um wide (the row's limit) and 28,800 um2, the area of two of the kit's 80 um pad cells. The extracted wiring is 83.2 fF on padp and 72.9 fF on padn (padp's track is 80 um longer), 18.5 fF and 6.3 fF on inp and inn, and 2739 fF on the whole cell, most of it on esd. The two R_ESD segments added 3.4 fF to each pad's capacitance at tt over the first release's one (136.1 and 126.4 fF then), from the rppd model's own capacitance on the longer bodies rather than from wiring.
 
 Bench conditions. pad_cap puts a 1 V AC source on each pad in turn at the operating common mode, vddio - 0.65 V as in the termination bench, holds the other pad and both protected nodes there and esd at vddio - 0.7 V, and takes the capacitance from the current at 10 MHz, where the antenna models' series resistance does not yet hide the junctions (DR-6); each pad carries the bond-pad model. pad_leak holds both pads and protected nodes at the common mode and leaves esd to D1 and an extracted bovra_clamp_bus, as in the slice (esd settles at 2.84 V at tt); the figure is the magnitude of each pad source's current. pad_esd_size places the cell and benches/pad_esd_size.py reads its extracted netlist: the least 2 (w + l) of any dantenna or dpantenna with a terminal on a pad.
 
@@ -153,7 +155,7 @@ pad_path: benches/pad_path.py reads the rc netlist of the slice array bovra_slic
 
 The bond-pad model. The kit's bond-pad model (sg13g2_bondpad.lib) is an empty placeholder: a subcircuit with parameters and no element, which adds 0 fF (DR-7). models/bovra_bondpad.lib is the project's own: the kit's bondpad PCell drawn by layout/bondpad.rb as a 70 um square of TopMetal2 with no stack, extracted by klayout-pex's 2.5D engine, 24.57 fF to the substrate, at every corner. `make bondpad` redraws and re-extracts it and compares it with the committed file; it needs klayout-pex (Python 3.12) and is not part of CI. The same square stacked from Metal3 to TopMetal2 extracts 100.1 fF, which would take each pad well past 150 fF, so assembly must use a TopMetal2 pad.
 
-Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net, each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias, and the 3.2 fF that the kit's rppd card puts at R_ESD's pad end give 137.2 fF and 127.2 fF, against 139.5 fF and 129.6 fF from the bench (Dp and Dn together 29.3 fF). The first release's check left R_ESD out, taking it to be under 1 fF; its one segment put 2.4 fF at the pad.
+Hand checks. tests/test_bondpad.py: the parallel plate under the pad is 15.84 fF (4.1 eps0, 4900 um2, TopMetal2 11.23 um up); with the edge fringe of Yuan and Trick's fit (10.61 fF) it is 26.45 fF, 7% above the model. tests/test_pad_cap_hand.py at tt: the bond-pad model, the extracted wiring on the pad's net, each diode's junction from its extracted w and l with the kit's darea, dperim, dparea and dpperim coefficients at its bias, and the 3.2 fF that the kit's rppd card puts at R_ESD's pad end give 140.3 fF and 130.0 fF, against 141.8 fF and 131.5 fF from the bench on commit 5499dec (Dp and Dn together 29.3 fF). The first release's check left R_ESD out, taking it to be under 1 fF; its one segment put 2.4 fF at the pad.
 
 The planted fault pad_diode_wrong_rail ties each Dp's cathode to iovss in layout and schematic. In a patched copy LVS still matched and `signoff sim` read 259 uA on pad_leak at tt, and signoff's faults check finds spec:pad_leakage failing.
 
