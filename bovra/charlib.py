@@ -11,6 +11,12 @@ The converter's inputs are driven the same way between the levels that the
 logic check holds the buffer's outputs to (vddio - 0.2 and vddio - 0.1),
 and out carries the load.
 
+Each input pin's capacitance is its charge over its swing, taken from the
+current of its own source through each edge of the middle grid point, less
+the source's settled current before and after the edge (the HBT base
+currents and the converter's input dividers), as the complementary pin
+moves the other way.
+
 Each arc is timed pin by pin, as Liberty reads it: delay from the related
 input pin's mid level to the output pin's 50% point, and transition as 20%
 to 80%, both of the buffer's settled swing on the pin itself and of the
@@ -46,6 +52,9 @@ CONVERTER_LOW = 0.2                 # converter input levels below vddio
 CONVERTER_HIGH = 0.1
 CONVERTER_AREA = 5400.0
 CONVERTER_MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran")
+# input pins with their sources; the first pin rises in the first transient
+INPUTS = {CELL: (("inp", "vinp"), ("inn", "vinn")), CONVERTER: (("outp", "voutp"), ("outn", "voutn"))}
+CHARGE_POINT = (30.0, 20.0)         # the grid point whose edges give the pin capacitance
 # each output's tables, from its own related pin: outp from inp, outn from inn
 TABLES = {
     "outp": {"cell_rise": "rise_delay", "cell_fall": "fall_delay",
@@ -86,6 +95,40 @@ def timing(pin, source, middle, low, high, edges):
             lines.append(f"meas tran {name} trig v({pin}) val=$&{pin}{a} {sense}=1 "
                          f"targ v({pin}) val=$&{pin}{b} {sense}=1")
     return lines
+
+
+def charge(pin, source, edge, t0, end, slew_ps):
+    """Measures on the current plot for the charge into pin over one edge:
+    its source's current before the edge and at the end, and the integral
+    of that current up to the ramp's middle and after it."""
+    middle = t0 + slew_ps / 0.6 * 1e-12 / 2
+    name = f"{pin}_{edge}"
+    return [
+        f"meas tran {name}_i0 find i({source}) at={t0:.4e}",
+        f"meas tran {name}_i1 find i({source}) at={end:.4e}",
+        f"meas tran {name}_qa integ i({source}) from={t0:.4e} to={middle:.4e}",
+        f"meas tran {name}_qb integ i({source}) from={middle:.4e} to={end:.4e}",
+    ]
+
+
+def charge_names(cell):
+    return tuple(f"{pin}_{edge}_{part}" for pin, _ in INPUTS[cell] for edge in ("rise", "fall")
+                 for part in ("i0", "i1", "qa", "qb"))
+
+
+def capacitance(found, pin, edge, t0, end, slew_ps, swing):
+    """A pin's capacitance in F over one edge from the measures of charge():
+    the source's current runs out of the pin, so the charge into the pin is
+    minus its integral, with the settled current before the ramp's middle
+    and after it taken off."""
+    middle = t0 + slew_ps / 0.6 * 1e-12 / 2
+    name = f"{pin}_{edge}"
+    settled = found[f"{name}_i0"] * (middle - t0) + found[f"{name}_i1"] * (end - middle)
+    into = -(found[f"{name}_qa"] + found[f"{name}_qb"] - settled)
+    value = into / swing if edge == "rise" else -into / swing
+    if not 0 < value < 1e-12:
+        raise CharError(f"{pin} takes {value * 1e15:.4g} fF on its {edge} edge, not a pin capacitance")
+    return value
 
 
 def levels(corner, low, high):
@@ -130,9 +173,13 @@ def deck(corner, buffer_netlist, bias_netlist, slew_ps, load_ff):
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
         f"meas tran voh find v(outp) at={t0:.4e}",
         f"meas tran voln find v(outn) at={t0:.4e}",
+        *charge("inp", "vinp", "fall", t0, end, slew_ps),
+        *charge("inn", "vinn", "rise", t0, end, slew_ps),
         *timing("outp", "inp", middle, "tran1.vol", "voh", [("fall_delay", "fall"), ("fall_tran", "fall")]),
         *timing("outn", "inn", middle, "voln", "tran1.vohn", [("rise_delay_n", "rise"), ("rise_tran_n", "rise")]),
         "setplot tran1",
+        *charge("inp", "vinp", "rise", t0, end, slew_ps),
+        *charge("inn", "vinn", "fall", t0, end, slew_ps),
         *timing("outp", "inp", middle, "vol", "tran2.voh", [("rise_delay", "rise"), ("rise_tran", "rise")]),
         *timing("outn", "inn", middle, "tran2.voln", "vohn", [("fall_delay_n", "fall"), ("fall_tran_n", "fall")]),
         ".endc",
@@ -166,8 +213,12 @@ def converter_deck(corner, netlist, slew_ps, load_ff):
         f"alter @voutp[pwl] = [ {edge(hi, lo, slew_ps)} ]",
         f"alter @voutn[pwl] = [ {edge(lo, hi, slew_ps)} ]",
         f"tran {STEP_PS}p {end:.4e} 0 {MAX_STEP_PS}p",
+        *charge("outp", "voutp", "fall", t0, end, slew_ps),
+        *charge("outn", "voutn", "rise", t0, end, slew_ps),
         *timing("out", "outp", middle, "0", f"{vdd}", [("fall_delay", "fall"), ("fall_tran", "fall")]),
         "setplot tran1",
+        *charge("outp", "voutp", "rise", t0, end, slew_ps),
+        *charge("outn", "voutn", "fall", t0, end, slew_ps),
         *timing("out", "outp", middle, "0", f"{vdd}", [("rise_delay", "rise"), ("rise_tran", "rise")]),
         ".endc",
         ".end",
@@ -175,8 +226,8 @@ def converter_deck(corner, netlist, slew_ps, load_ff):
     return "\n".join(lines) + "\n"
 
 
-def measures(log, names=MEASURES):
-    """The measures of a run's log, in seconds; any missing is an error."""
+def read_measures(log, names):
+    """The named measures of a run's log; any missing or unreadable is an error."""
     try:
         spice.check(log, "a characterisation run")
     except RuntimeError as error:
@@ -192,6 +243,12 @@ def measures(log, names=MEASURES):
     missing = [m for m in names if m not in found]
     if missing:
         raise CharError(f"the run measured no {', '.join(missing)}")
+    return found
+
+
+def measures(log, names=MEASURES):
+    """The delays and transitions of a run's log, in seconds."""
+    found = read_measures(log, names)
     for name, value in found.items():
         if not 0 < value < 1e-9:
             raise CharError(f"{name} = {value} s is not a delay of this cell")
@@ -203,15 +260,30 @@ def run_point(args):
     the converter with (converter,)."""
     cell, corner, netlists, slew, load, folder = args
     if cell == CELL:
-        name, text, names = f"{corner}_s{slew:g}_l{load:g}", deck(corner, *netlists, slew, load), MEASURES
+        name, text = f"{corner}_s{slew:g}_l{load:g}", deck(corner, *netlists, slew, load)
     else:
-        name = f"{corner}_conv_s{slew:g}_l{load:g}"
-        text, names = converter_deck(corner, *netlists, slew, load), CONVERTER_MEASURES
+        name, text = f"{corner}_conv_s{slew:g}_l{load:g}", converter_deck(corner, *netlists, slew, load)
     try:
         log = spice.ngspice(text, folder, name)
     except RuntimeError as error:
         raise CharError(str(error)) from error
-    return (cell, slew, load), measures(log, names)
+    return (cell, slew, load), point(log, cell, corner, slew)
+
+
+def point(log, cell, corner, slew):
+    """A run's delays and transitions, and each input pin's capacitance on
+    each edge (PIN_EDGE_c, in F)."""
+    if cell == CELL:
+        found = measures(log, MEASURES)
+        t0, end, lo, hi, _ = levels(corner, LOW, HIGH)
+    else:
+        found = measures(log, CONVERTER_MEASURES)
+        t0, end, lo, hi, _ = levels(corner, CONVERTER_LOW, CONVERTER_HIGH)
+    charges = read_measures(log, charge_names(cell))
+    for pin, _ in INPUTS[cell]:
+        for edge in ("rise", "fall"):
+            found[f"{pin}_{edge}_c"] = capacitance(charges, pin, edge, t0, end, slew, hi - lo)
+    return found
 
 
 def table(values):
@@ -247,10 +319,17 @@ def pg_pins(*pins):
 """ for name, kind in pins)
 
 
-def input_pins(voltage, *names):
-    """Liberty input pins on iovdd and iovss at the input_voltage group given."""
+def input_pins(voltage, point, *names):
+    """Liberty input pins on iovdd and iovss at the input_voltage group
+    given, with the capacitances of the grid point's measures, in pF."""
+    def value(name, edge):
+        return point[f"{name}_{edge}_c"] * 1e12
+
     return "".join(f"""    pin ({name}) {{
       direction : input ;
+      capacitance : {(value(name, "rise") + value(name, "fall")) / 2:.5f} ;
+      rise_capacitance : {value(name, "rise"):.5f} ;
+      fall_capacitance : {value(name, "fall"):.5f} ;
       input_voltage : {voltage} ;
       related_power_pin : iovdd ;
       related_ground_pin : iovss ;
@@ -262,7 +341,7 @@ def converter_cell(points):
     return f"""  cell ({CONVERTER}) {{
     area : {CONVERTER_AREA} ;
 {pg_pins(("iovdd", "primary_power"), ("iovss", "primary_ground"), ("vdd", "primary_power"), ("vss", "primary_ground"))}\
-{input_pins("cml_pair", "outp", "outn")}\
+{input_pins("cml_pair", points[CHARGE_POINT], "outp", "outn")}\
     pin (out) {{
       direction : output ;
       function : "outp" ;
@@ -297,7 +376,8 @@ def liberty(corner, points, converter_points=None):
    corner {corner} ({c['process']}, iovdd {vddio} V, vdd {c['vdd']} V, {c['temp']} C).
    Generated by bovra/charlib.py (make liberty) from the {netlists}; do not edit. Delays run from the related input pin's mid level
    to the output pin's 50% point, and transitions from 20% to 80%, both of
-   the output pin's own settled swing. {supplies} */
+   the output pin's own settled swing. An input pin's capacitance is its
+   charge over its swing as the pair switches, at {CHARGE_POINT[0]:g} ps and {CHARGE_POINT[1]:g} fF. {supplies} */
 library (bovra_{corner}) {{
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -342,7 +422,7 @@ library (bovra_{corner}) {{
   cell (bovra_cml_buffer) {{
     area : {AREA} ;
 {pg_pins(("iovdd", "primary_power"), ("iovss", "primary_ground"))}\
-{input_pins("cml_in", "inp", "inn")}\
+{input_pins("cml_in", points[CHARGE_POINT], "inp", "inn")}\
     pin (outp) {{
       direction : output ;
       function : "inp" ;

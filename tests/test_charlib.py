@@ -35,14 +35,83 @@ def test_bad_runs_fail(case, message):
         charlib.measures((CASES / case).read_text())
 
 
+# PIN CAPACITANCE
+
+def good_charges():
+    return (CASES / "good.out").read_text()
+
+
+def test_pin_capacitance_of_each_edge():
+    t0, end, lo, hi, _ = charlib.levels("tt", charlib.LOW, charlib.HIGH)
+    found = charlib.read_measures(good_charges(), charlib.charge_names(charlib.CELL))
+    # inp rising, by hand from the case's lines: charge less the settled base currents over the swing
+    middle = t0 + 25e-12
+    into = -(-4.00466e-15 - 5.92965e-15 - (-2.787565e-09 * (middle - t0) - 2.921139e-06 * (end - middle)))
+    rise = charlib.capacitance(found, "inp", "rise", t0, end, 30.0, hi - lo)
+    assert rise == pytest.approx(into / (hi - lo))
+    assert rise == pytest.approx(44.19e-15, rel=1e-3)
+    assert charlib.capacitance(found, "inp", "fall", t0, end, 30.0, hi - lo) == pytest.approx(43.78e-15, rel=1e-3)
+
+
+def test_pin_capacitance_of_the_wrong_sense_fails():
+    t0, end, lo, hi, _ = charlib.levels("tt", charlib.LOW, charlib.HIGH)
+    found = charlib.read_measures(good_charges(), charlib.charge_names(charlib.CELL))
+    # a falling edge's charges read as a rising one
+    swapped = {key.replace("fall", "rise"): value for key, value in found.items() if "_fall_" in key}
+    with pytest.raises(charlib.CharError, match="not a pin capacitance"):
+        charlib.capacitance(swapped, "inp", "rise", t0, end, 30.0, hi - lo)
+
+
+def test_pin_capacitance_past_a_picofarad_fails():
+    t0, end, lo, hi, _ = charlib.levels("tt", charlib.LOW, charlib.HIGH)
+    found = charlib.read_measures(good_charges(), charlib.charge_names(charlib.CELL))
+    found["inp_rise_qb"] -= 1e-12 * (hi - lo)
+    with pytest.raises(charlib.CharError, match="not a pin capacitance"):
+        charlib.capacitance(found, "inp", "rise", t0, end, 30.0, hi - lo)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^inn_fall_qb .*\n", "", text, flags=re.M), "measured no inn_fall_qb"),
+    (lambda text: text.replace("inp_rise_i1         =  -2.921139e-06", "inp_rise_i1         =  -2.9x1139e-06"),
+     "unreadable measure"),
+])
+def test_bad_charge_measures_fail(change, message):
+    with pytest.raises(charlib.CharError, match=message):
+        charlib.read_measures(change(good_charges()), charlib.charge_names(charlib.CELL))
+
+
+def test_liberty_writes_each_input_capacitance():
+    points = grid()
+    for (s, load), found in points.items():
+        for k, pin in enumerate(("inp", "inn")):
+            found[f"{pin}_rise_c"] = (40 + k + s / 1000 + load / 100) * 1e-15
+            found[f"{pin}_fall_c"] = (30 + k + s / 1000 + load / 100) * 1e-15
+    text = charlib.liberty("tt", points)
+
+    def read(pin, name):
+        part = text[text.index(f"pin ({pin})"):]
+        return float(re.search(rf"\b{name} : ([0-9.]+) ;", part).group(1))
+
+    # the middle grid point's, in pF, rise and fall each its own edge's
+    assert read("inn", "rise_capacitance") == pytest.approx(0.04123)
+    assert read("inn", "fall_capacitance") == pytest.approx(0.03123)
+    assert read("inn", "capacitance") == pytest.approx(0.03623)
+    assert read("inp", "capacitance") == pytest.approx(0.03523)
+
+
 def test_empty_output_fails():
     with pytest.raises(charlib.CharError, match="measured no"):
         charlib.measures("")
 
 
+def grid(cell=charlib.CELL):
+    """Every grid point of a cell from the good run."""
+    return {(s, load): charlib.point(good_charges(), cell, "tt", s) for s in charlib.SLEWS_PS
+            for load in charlib.LOADS_FF}
+
+
 def test_each_output_takes_its_own_pin_delays():
-    points = {(s, load): charlib.measures((CASES / "good.out").read_text())
-              for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
+    points = grid()
     text = charlib.liberty("tt", points)
 
     def first(pin, group):
@@ -216,10 +285,10 @@ def test_verilog_delays_fail_on_a_missing_file(tmp_path):
 
 def both_cells():
     """A library with the buffer's tables and the converter's, each of its own value."""
-    buffer = charlib.measures((CASES / "good.out").read_text())
-    points = {(s, load): buffer for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
-    converter = {name: 40e-12 + k * 1e-12 for k, name in enumerate(charlib.CONVERTER_MEASURES)}
-    return charlib.liberty("tt", points, {key: converter for key in points})
+    converter = grid(charlib.CONVERTER)
+    for found in converter.values():
+        found.update({name: 40e-12 + k * 1e-12 for k, name in enumerate(charlib.CONVERTER_MEASURES)})
+    return charlib.liberty("tt", grid(), converter)
 
 
 def test_converter_arc_is_read_from_its_own_cell(tmp_path):
@@ -231,9 +300,7 @@ def test_converter_arc_is_read_from_its_own_cell(tmp_path):
 
 
 def test_converter_without_its_cell_fails(tmp_path):
-    buffer = charlib.measures((CASES / "good.out").read_text())
-    points = {(s, load): buffer for s in charlib.SLEWS_PS for load in charlib.LOADS_FF}
-    (tmp_path / "buffer.lib").write_text(charlib.liberty("tt", points))
+    (tmp_path / "buffer.lib").write_text(charlib.liberty("tt", grid()))
     out = tmp_path / "c.v"
     assert verilog_delays.main([str(tmp_path / "buffer.lib"), "-o", str(out), "--cell",
                                 "bovra_cml_to_cmos"]) == 1
