@@ -185,3 +185,8 @@ Found in use
      - serious
      - Wider track stacks; the column stays within pad_capacitance.
      - slice_termination, pending at 121.8 to 134.4 ohm.
+   * - U-2
+     - The Liberty gave no input pin capacitance, so a timing tool loaded the buffer's outputs with 0 pF where the converter hangs on them.
+     - serious
+     - Charge over swing for every input pin at each corner.
+     - tests/test_liberty_pincap.py; signoff's arcs check.

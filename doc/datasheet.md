@@ -350,6 +350,15 @@ Liberty and Verilog. bovra/charlib.py (make liberty) characterises the cell on i
 
 signoff's liberty and arcs checks read the committed files through the corners' `lib` in signoff/bovra.toml and pass at all four corners. Every delay and slew table, at its grid point and at its bends, lies within 0.18 ps (1.1%) of signoff's own ngspice runs, against the 5% or 2 ps allowed. Before this, the characteriser ran the second edge 400 ps after the first and timed the crossing of the output pair. That edge started before the HBTs' self-heating had settled, and in a `signoff run --only liberty,arcs` on those files the rising delay from inn to outn at ss read 11.32 ps in the table against 13.29 ps from rest (1.97 ps of the 2 ps allowed). tests/test_charlib.py reads each file in OpenSTA with no warning, and takes the typical corner's middle point again in Python from the written waveforms of both edges, within 2% of each delay table. bovra/verilog_delays.py (make verilog) writes the Verilog model's specify delays from the typical corner's middle point.
 
+Input capacitance. Each input pin's capacitance is its charge over its swing as the pair switches, on both edges of the middle grid point (30 ps, 20 fF). The charge is the integral of the pin's own source current, less the settled base current before and after the edge, while the other input moves the other way. Each pin group gives capacitance as the mean of the two edges, and rise_capacitance and fall_capacitance apart. The figures below are those of the committed files (make liberty on commit 093213f). tests/test_liberty_pincap.py ramps each pin of both cells again over 80 ps into 10 fF at every corner, integrates the source current in Python less a line through its settled values, and holds the three values of every committed file within 5%. At tt its figures lie within 0.9% of the files'.
+
+| pin | tt | ss | ff | ffhot |
+|---|---|---|---|---|
+| bovra_cml_buffer inp / inn (fF) | 44.0 / 44.0 | 44.4 / 44.6 | 43.6 / 43.6 | 45.0 / 45.0 |
+| bovra_cml_to_cmos outp / outn (fF) | 53.6 / 58.1 | 51.2 / 55.7 | 56.0 / 60.4 | 52.2 / 56.6 |
+
+The converter's inputs are measured at its own levels (vddio - 0.2 and vddio - 0.1 V). The rising edge reads more than the falling one, by at most 0.5 fF on the buffer and 2.2 fF on the converter (outn at ff). signoff's arcs check, which takes its own charge over swing with the pair switching, passes on every pin at every corner (`signoff run --only liberty,arcs,rebuilt` on commit 093213f) but reads less than the files: 1.5 to 10.9% on the buffer and 14.7 to 20.6% on the converter, against its factor of 1.35. The cause of that difference was not traced.
+
 ## bovra_cml_to_cmos
 
 The converter takes the buffer's outp and outn on iovdd and gives a 1.2 V CMOS output, out, on vdd and vss. out follows outp. The cell is 30 um wide, 5400 um2.
