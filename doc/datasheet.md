@@ -1,6 +1,6 @@
 # Bovra datasheet
 
-Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 8d430e2 (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C).
+Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The rails and tracks they share are described in the ring geometry note. Figures below come from `signoff run signoff/bovra.toml` in the CI run of commit 8d430e2 (2026-12-20) on the extracted netlists, unless a paragraph names another run, at the corners of the specification (tt 1.2 V, 3.3 V, 25 C; ss 1.08 V, 3.0 V, 125 C; ff 1.32 V, 3.6 V, -40 C; ffhot 1.32 V, 3.6 V, 125 C). The cells are specified with both supplies up. vdd must be up whenever iovdd is: with iovdd up and vdd at 0, the converter's sg13_lv gates on its shifted nodes exceed their 1.32 V rating.
 
 ## bovra_termination
 
@@ -361,7 +361,7 @@ The converter's inputs are measured at its own levels (vddio - 0.2 and vddio - 0
 
 ## bovra_cml_to_cmos
 
-The converter takes the buffer's outp and outn on iovdd and gives a 1.2 V CMOS output, out, on vdd and vss. out follows outp. The cell is 30 um wide, 5400 um2.
+The converter takes the buffer's outp and outn on iovdd and gives a 1.2 V CMOS output, out, on vdd and vss. out follows outp. The cell is 30 um wide, 5400 um2. vdd must be up whenever iovdd is, since the shifted nodes d1 and d2 stay high with vdd at 0 and the sg13_lv gates on them then exceed 1.32 V.
 
 - Input dividers: outp and outn each reach a pair base through an rppd divider to 0.85 of their level (w 1 um, l 7.5 um over w 0.5 um, l 21.1 um), with an 8 by 8 um cap_cmim across the upper resistor. The divider lowers the pair's emitters, so the pair does not saturate with the larger swing below. Without it, with the bases on outp and outn, runs at 1200 mV stopped at ff and ffhot with "timestep too small" in the pair's HBTs (schematic runs of the bench, not kept).
 - Gain pair: two npn13G2 of one emitter, rppd loads (w 2 um, l 6.3 um) from iovdd and an rppd tail (w 1 um, l 6.3 um) to iovss. The tail current follows iovdd less Vbe, and the collectors swing 0.79 V at ss, 0.92 V at tt and 1.03 V at ff (operating points of the schematic with outp and outn 0.2 V apart).
