@@ -52,8 +52,7 @@ CONVERTER_LOW = 0.2                 # converter input levels below vddio
 CONVERTER_HIGH = 0.1
 CONVERTER_AREA = 5400.0
 CONVERTER_MEASURES = ("rise_delay", "fall_delay", "rise_tran", "fall_tran")
-# input pins with their sources; the first pin rises in the first transient
-INPUTS = {CELL: (("inp", "vinp"), ("inn", "vinn")), CONVERTER: (("outp", "voutp"), ("outn", "voutn"))}
+INPUTS = {CELL: ("inp", "inn"), CONVERTER: ("outp", "outn")}
 CHARGE_POINT = (30.0, 20.0)         # the grid point whose edges give the pin capacitance
 # each output's tables, from its own related pin: outp from inp, outn from inn
 TABLES = {
@@ -97,11 +96,15 @@ def timing(pin, source, middle, low, high, edges):
     return lines
 
 
+def ramp_middle(t0, slew_ps):
+    return t0 + slew_ps / 0.6 * 1e-12 / 2
+
+
 def charge(pin, source, edge, t0, end, slew_ps):
     """Measures on the current plot for the charge into pin over one edge:
     its source's current before the edge and at the end, and the integral
     of that current up to the ramp's middle and after it."""
-    middle = t0 + slew_ps / 0.6 * 1e-12 / 2
+    middle = ramp_middle(t0, slew_ps)
     name = f"{pin}_{edge}"
     return [
         f"meas tran {name}_i0 find i({source}) at={t0:.4e}",
@@ -112,7 +115,7 @@ def charge(pin, source, edge, t0, end, slew_ps):
 
 
 def charge_names(cell):
-    return tuple(f"{pin}_{edge}_{part}" for pin, _ in INPUTS[cell] for edge in ("rise", "fall")
+    return tuple(f"{pin}_{edge}_{part}" for pin in INPUTS[cell] for edge in ("rise", "fall")
                  for part in ("i0", "i1", "qa", "qb"))
 
 
@@ -121,7 +124,7 @@ def capacitance(found, pin, edge, t0, end, slew_ps, swing):
     the source's current runs out of the pin, so the charge into the pin is
     minus its integral, with the settled current before the ramp's middle
     and after it taken off."""
-    middle = t0 + slew_ps / 0.6 * 1e-12 / 2
+    middle = ramp_middle(t0, slew_ps)
     name = f"{pin}_{edge}"
     settled = found[f"{name}_i0"] * (middle - t0) + found[f"{name}_i1"] * (end - middle)
     into = -(found[f"{name}_qa"] + found[f"{name}_qb"] - settled)
@@ -280,7 +283,7 @@ def point(log, cell, corner, slew):
         found = measures(log, CONVERTER_MEASURES)
         t0, end, lo, hi, _ = levels(corner, CONVERTER_LOW, CONVERTER_HIGH)
     charges = read_measures(log, charge_names(cell))
-    for pin, _ in INPUTS[cell]:
+    for pin in INPUTS[cell]:
         for edge in ("rise", "fall"):
             found[f"{pin}_{edge}_c"] = capacitance(charges, pin, edge, t0, end, slew, hi - lo)
     return found

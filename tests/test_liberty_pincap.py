@@ -63,6 +63,10 @@ def number(body, attribute, where):
 
 def input_pins(text, cell):
     """Each input pin of the cell: its capacitances in F and its levels in V."""
+    unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)", text)
+    if not unit:
+        raise PinError("the library states no capacitive_load_unit of 1 pf or 1 ff")
+    scale = 1e-12 if unit.group(1) == "pf" else 1e-15
     body = group(text, "cell", cell)
     pins = {}
     for name in re.findall(r"\bpin\s*\(\s*(\w+)\s*\)", body):
@@ -70,10 +74,6 @@ def input_pins(text, cell):
         if not re.search(r"direction\s*:\s*input\s*;", pin):
             continue
         where = f"{cell}/{name}"
-        unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(pf|ff)\s*\)", text)
-        if not unit:
-            raise PinError("the library states no capacitive_load_unit of 1 pf or 1 ff")
-        scale = 1e-12 if unit.group(1) == "pf" else 1e-15
         levels = re.search(r"input_voltage\s*:\s*(\w+)\s*;", pin)
         if not levels:
             raise PinError(f"{where} has no input_voltage")
@@ -189,6 +189,12 @@ def test_reads_a_pin_and_its_levels():
 def test_bad_libraries_fail(case, message):
     with pytest.raises(PinError, match=message):
         input_pins((CASES / case).read_text(), "pair")
+
+
+def test_a_library_without_its_load_unit_fails():
+    text = (CASES / "good.lib").read_text().replace("  capacitive_load_unit (1, pf) ;\n", "")
+    with pytest.raises(PinError, match="no capacitive_load_unit"):
+        input_pins(text, "pair")
 
 
 def test_a_missing_cell_fails():
