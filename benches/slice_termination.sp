@@ -20,7 +20,9 @@ ip 0 padp {idiff}
 in padn 0 {idiff}
 
 .control
+set filetype=ascii
 op
+write soa_op.raw
 let rdiff = (v(padp) - v(padn)) / @ip[dc]
 echo "rdiff_ohm = $&rdiff"
 .endc

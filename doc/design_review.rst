@@ -51,7 +51,7 @@ First review
      - The antenna-diode models hide the pad junction capacitance above 1 GHz behind kilo-ohms of series resistance.
      - serious
      - pad_cap by C-V at 10 MHz with a hand check; explicit junction capacitors in high-speed benches; ESD benches use the kit's ESD-diode model.
-     - pad_cap passes at all four corners (at most 142.6 fF at ss against 150). tests/test_pad_cap_hand.py compares it at tt with the bond-pad model, the extracted wiring, each diode's junction from its extracted w and l with the kit's area and sidewall coefficients, and R_ESD's pad-end capacitance from the kit's rppd card: within 2%. pad_zap replaces every antenna diode by the kit's 2 kV ESD diode scaled by perimeter (bovra/zap.py, tests/test_zap.py). The explicit junction capacitors are not covered yet (the demonstrator's high-speed bench).
+     - pad_cap passes at all four corners (at most 144.9 fF at ss against 150, signoff sim on commit 5499dec). tests/test_pad_cap_hand.py compares it at tt with the bond-pad model, the extracted wiring, each diode's junction from its extracted w and l with the kit's area and sidewall coefficients, and R_ESD's pad-end capacitance from the kit's rppd card: within 2%. pad_zap replaces every antenna diode by the kit's 2 kV ESD diode scaled by perimeter (bovra/zap.py, tests/test_zap.py). The explicit junction capacitors are not covered yet (the demonstrator's high-speed bench).
    * - DR-7
      - The kit's bond-pad model is empty, so "with bond pad" added 0 fF.
      - moderate
