@@ -27,7 +27,7 @@ The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1
 | c_tap_pf | 5.61 | 5.36 | 5.86 | 5.80 | at least 3.2 (own row) |
 | balance_pct, worst of 30 mismatch samples | 0.93 | | | | at most 2 |
 
-Seen from the pads of the slice array, the line sees the pad pair's wiring in series with each leg. slice_termination reads the slice array's rc netlist with its supplies at the corner, drives 1 mA into padp and out of padn at the pad ports, and leaves every other port open, so vcm comes from bovra_cml_bias. It reads 129.7, 134.4, 124.8 and 121.8 ohm at tt, ss, ff and ffhot (`signoff sim` on commit 5499dec), against the same 90 to 110 ohm, and the row stands on the pending list. Its SOA margin, over every device of the slice at that operating point, is 0.123, 0.243, 0.004 and 0.013 V (the converter's output NMOS sets it at every corner, with out high and its drain at vdd, which is the 1.32 V limit itself at ff and ffhot). The pad pair's wiring adds 14.0 ohm a leg at tt (129.7 against 101.7 ohm), most of it the Metal1 column from each pad to its track (bovra_pad_pair). The legs cannot be shortened to make up for it, because the cell alone would then fall under 90 ohm at ffhot.
+Seen from the pads of the slice array, the line sees the pad pair's wiring in series with each leg. slice_termination reads the slice array's rc netlist with its supplies at the corner, drives 1 mA into padp and out of padn at the pad ports, and leaves every other port open, so vcm comes from bovra_cml_bias. It reads 129.7, 134.4, 124.8 and 121.8 ohm at tt, ss, ff and ffhot (`signoff sim` on commit 5499dec), against the same 90 to 110 ohm, and the row stands on the pending list. Its SOA margin, over every device of the slice at that operating point, is 0.123, 0.243, 0.004 and 0.013 V (`signoff sim` on commit abfcfa4, whose rdiff figures are the same). The converter's output NMOS sets it at every corner, with out high and its drain at vdd, which is the 1.32 V limit itself at ff and ffhot. The pad pair's wiring adds 14.0 ohm a leg at tt (129.7 against 101.7 ohm), most of it the Metal1 column from each pad to its track (bovra_pad_pair). The legs cannot be shortened to make up for it, because the cell alone would then fall under 90 ohm at ffhot.
 
 Without mismatch the legs differ by 0.24% at tt, from the wiring of the two pad stacks. The cell is 20 um wide and 3600 um2, two thirds of the 30 um the plan first allowed. The extracted wiring is 26.5 fF on each of padp and padn and 441 fF on the whole cell.
 
