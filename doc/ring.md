@@ -44,7 +44,7 @@ The shield is tied to iovss in bovra_termination (for the piece over the pad pai
 
 ## Slice array
 
-bovra_slice abuts every built cell in slice order (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias, bovra_cml_buffer). layout/slice_array.rb builds it with a netlist that joins the cells' schematics by port name, never taken from the layout, and signoff/bovra.toml signs it off (DRC, LVS and pad_path on its rc netlist), so each track is one net there and a track that stops at a cell edge fails LVS. Before the buffer carried the bias track from its left edge, LVS of this array in signoff reported "port bias lacks 1 npn13g2 base" with an unmatched layout net at the buffer's tail.
+bovra_slice abuts every built cell in slice order (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias, bovra_cml_buffer, bovra_cml_to_cmos). layout/slice_array.rb builds it with a netlist that joins the cells' schematics by port name, never taken from the layout, and signoff/bovra.toml signs it off (DRC and LVS, and pad_path and slice_termination on its rc netlist), so each track is one net there and a track that stops at a cell edge fails LVS. Before the buffer carried the bias track from its left edge, LVS of this array in signoff reported "port bias lacks 1 npn13g2 base" with an unmatched layout net at the buffer's tail.
 
 `make rails` traces every own track across the slice array as well as the rails. Each cell on a track's run is probed on TopMetal2 0.5 um inside both edges, except the first user's left edge and the last user's right edge. A run whose first or last user is not in the array must reach that end of the array. All probes of a track must be one net, no track may share a net with a track or rail of another net, and every piece of the shield must join an iovss rail. A cell that is not a slice cell stops the trace, so the trace must learn the filler and the bias mirror when they join the array.
 
