@@ -8,9 +8,11 @@ MIDDLE = WIDTH / 2
 # LEG RESISTORS
 # Each leg is a chain of short rppd segments at the least length. At 0.5 um
 # the head resistance balances the body's spread over corners, and the
-# total area sets the mismatch of the two legs.
+# total area sets the mismatch of the two legs. The width sizes the legs
+# for the whole path from the slice's pads, where the pad pair's wiring adds
+# about 14 ohm a leg.
 SEGMENTS = 4
-SEGMENT_W = 16.6
+SEGMENT_W = 23.4
 SEGMENT_L = 0.5
 SEGMENT_PITCH = 2.0
 LEG_Y = 146.0
@@ -29,6 +31,8 @@ TAP_X1 = WIDTH - 2.2
 
 # STRAPS AND STACKS
 PAD_PLATE_X0 = 2.2
+PAD_PLATE_TOP = 164.6            # under the shield line
+PAD_STRIP_X1 = 4.2               # left of the shield stack
 PAD_STACK = [3.7, 8.6]
 VCM_STACK = [MIDDLE - 0.4, MIDDLE + 0.4]
 SHIELD_STACK = [4.6, 5.4]
@@ -100,10 +104,12 @@ end
 
 # Metal2 plates: each pad's a sheet from its leg's outer head to the end of
 # its stack, so that neither the head's position nor the stack's along the
-# leg sets the leg's wiring; the centre tap's over both inner heads
+# leg sets the leg's wiring, and above the shield line only a strip over
+# the outer head; the centre tap's over both inner heads
 plate_y0 = LEG_Y
 plate_y1 = LEG_Y + SEGMENT_W
-mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STACK[1], plate_y1)
+mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STACK[1], [plate_y1, PAD_PLATE_TOP].min)
+mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STRIP_X1, plate_y1) if plate_y1 > PAD_PLATE_TOP
 rect(layout, top, "Metal2", tap_head[0] - 0.03, plate_y0, WIDTH - tap_head[0] + 0.03, plate_y1)
 
 # shield down to the iovss rail, between the padp stack and the centre tap
