@@ -83,9 +83,13 @@ end
 pad_head = [leg_x - 0.93, leg_x - 0.63]
 last_segment = leg_x + (SEGMENTS - 1) * SEGMENT_PITCH
 tap_head = [last_segment + 0.13, last_segment + 0.43]
-[pad_head, tap_head].each do |x0, x1|
-  via1_column(layout, top, x0, x1, head_y0, head_y1)
-  via1_column(layout, top, WIDTH - x1, WIDTH - x0, head_y0, head_y1)
+# Above the shield line a Metal2 strip left of the shield stack reaches the
+# outer head; a head further right, under the line, has cuts only below it
+pad_strip = pad_head[1] + 0.2 <= PAD_STRIP_X1
+pad_top = pad_strip ? head_y1 : [head_y1, PAD_PLATE_TOP].min
+[[pad_head, pad_top], [tap_head, head_y1]].each do |(x0, x1), top_y|
+  via1_column(layout, top, x0, x1, head_y0, top_y)
+  via1_column(layout, top, WIDTH - x1, WIDTH - x0, head_y0, top_y)
 end
 
 # TRACK STACKS
@@ -109,7 +113,7 @@ end
 plate_y0 = LEG_Y
 plate_y1 = LEG_Y + SEGMENT_W
 mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STACK[1], [plate_y1, PAD_PLATE_TOP].min)
-mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STRIP_X1, plate_y1) if plate_y1 > PAD_PLATE_TOP
+mirrored(layout, top, "Metal2", PAD_PLATE_X0, plate_y0, PAD_STRIP_X1, plate_y1) if pad_strip && plate_y1 > PAD_PLATE_TOP
 rect(layout, top, "Metal2", tap_head[0] - 0.03, plate_y0, WIDTH - tap_head[0] + 0.03, plate_y1)
 
 # shield down to the iovss rail, between the padp stack and the centre tap
