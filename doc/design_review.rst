@@ -66,7 +66,7 @@ First review
      - Full-length tracks load the high-speed nodes with 20 to 80 fF of stubs.
      - moderate
      - Fixed slice order; a signal track exists only between its users; an iovss shield between the signal groups.
-     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 26.5 fF on each of padp and padn. In bovra_pad_pair the pad and input tracks start at each pad's own stack, not at the cell's left edge. Maximum rate is not covered yet.
+     - ``BovraRing.tracks_of`` draws each track only between its users and the shield where both groups meet; the termination's extracted wiring is 31.9 fF on padp and 31.7 fF on padn. In bovra_pad_pair the pad and input tracks start at each pad's own stack, not at the cell's left edge. Maximum rate is not covered yet.
    * - DR-10
      - The pad ESD path crosses the rails on thin metal, about 0.8 V at 1.33 A that no clamp bench sees.
      - moderate
@@ -181,10 +181,10 @@ Found in use
      - fix
      - covered by
    * - U-1
-     - The slice's pads saw about 145 ohm; each pad's Metal1 column and track stack added about 22 ohm a leg.
+     - The slice's pads saw about 145 ohm: the pad pair's wiring lay in series with legs sized for the cell alone.
      - serious
-     - Wider track stacks; the column stays within pad_capacitance.
-     - slice_termination, pending at 121.8 to 134.4 ohm.
+     - Wider track stacks; legs sized for the path from the pads.
+     - termination_resistance, read by slice_termination: 95.6 to 104.6 ohm.
    * - U-2
      - The Liberty gave no input pin capacitance, so a timing tool loaded the buffer's outputs with 0 pF where the converter hangs on them.
      - serious

@@ -6,11 +6,11 @@ Bovra cells are 180 um deep pad-ring cells that abut the kit's sg13g2_io. The ra
 
 A 100 ohm differential termination for the pad pair, with its centre tap on the vcm track and decoupled to iovss. It sits between bovra_pad_pair and bovra_secondary_clamp, ahead of R_ESD.
 
-Each leg, padp to vcm and padn to vcm, is a chain of four rppd segments, w 16.6 um and l 0.5 um, standing upright under the tracks. At the least length the contact heads carry about a third of the resistance, and their temperature and corner behaviour runs against the body's, which narrows the spread over corners to about 13%. The four segments give the legs enough area for 2% balance under mismatch. The padn leg is the mirror of the padp leg about the cell centre, and the two centre-tap heads face each other across the middle under one Metal2 plate.
+Each leg, padp to vcm and padn to vcm, is a chain of four rppd segments, w 23.4 um and l 0.5 um, standing upright under the tracks. The legs are sized for the whole path that the line sees, from the slice's pads through the pad pair's wiring to the centre tap (below). At the least length the contact heads carry about a third of the resistance, and their temperature and corner behaviour runs against the body's, which narrows the spread over corners to about 13%. The four segments give the legs enough area for 2% balance under mismatch. The padn leg is the mirror of the padp leg about the cell centre, and the two centre-tap heads face each other across the middle under one Metal2 plate.
 
-The centre tap is decoupled by ten rows of sg13_hv_nmos gate (four fingers of 10 um by 3 um each, 1200 um2 in all) under the iovss and iovdd rails, with drain, source and bulk on iovss. Every row sits between ptap rows, which are the cell's only substrate ties and are strapped to iovss on Metal2. Hand check of the decoupling: the model's thick oxide is 7.43 nm, so Cox is 4.65 fF/um2 and 1200 um2 gives 5.58 pF, against 5.61 pF simulated at tt.
+The centre tap is decoupled by ten rows of sg13_hv_nmos gate (four fingers of 10 um by 3 um each, 1200 um2 in all) under the iovss and iovdd rails, with drain, source and bulk on iovss. Every row sits between ptap rows, which are the cell's only substrate ties and are strapped to iovss on Metal2. Hand check of the decoupling: the model's thick oxide is 7.43 nm, so Cox is 4.65 fF/um2 and 1200 um2 gives 5.58 pF, against 5.63 pF simulated at tt.
 
-The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1 and 36 cuts on each of Via2 to Via4, and land on a Metal2 sheet that covers the whole leg. The rc extraction still puts 5.3 ohm of wiring in series with the legs at tt (101.7 ohm against 96.4 ohm from `signoff sim signoff/bovra.toml termination --schematic`), and the legs are sized for it, so the cell is signed off with wire resistance extracted.
+The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1 and 36 cuts on each of Via2 to Via4, and land on a Metal2 sheet over the leg. The shield's Metal2 line to iovss crosses the padp side at y 165.5, so above y 164.6 each sheet narrows to a strip over the leg's outer head, and the padn sheet mirrors it. The rc extraction puts 4.7 ohm of wiring in series with the legs at tt (73.1 ohm against 68.4 ohm from `signoff sim signoff/bovra.toml termination --schematic`), so the cell is signed off with wire resistance extracted. Hand check of the legs: with the kit's 260 ohm a square and 35 ohm um at each head (SG13G2 Process Specification, section 2.8), a segment is (260 x 0.5 + 2 x 35) / 23.4 = 8.55 ohm, and the eight segments 68.4 ohm, as the schematic reads at tt.
 
 | port | layer | function |
 |---|---|---|
@@ -23,15 +23,18 @@ The pad via stacks run 4.9 um along their tracks, with two TopVia2, five TopVia1
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| rdiff_ohm | 101.7 | 106.6 | 96.7 | 93.8 | 90 to 110 |
-| c_tap_pf | 5.61 | 5.36 | 5.86 | 5.80 | at least 3.2 (own row) |
-| balance_pct, worst of 30 mismatch samples | 0.93 | | | | at most 2 |
+| slice_termination rdiff_ohm, at the slice's pads | 101.2 | 104.6 | 97.7 | 95.6 | 90 to 110 (termination_resistance) |
+| termination rdiff_ohm, the cell alone at its track ports | 73.1 | 76.6 | 69.6 | 67.5 | no row |
+| termination c_tap_pf | 5.63 | 5.38 | 5.88 | 5.82 | at least 3.2 (own row) |
+| termination balance_pct, worst of 30 mismatch samples | 0.82 | | | | at most 2 |
 
-Seen from the pads of the slice array, the line sees the pad pair's wiring in series with each leg. slice_termination reads the slice array's rc netlist with its supplies at the corner, drives 1 mA into padp and out of padn at the pad ports, and leaves every other port open, so vcm comes from bovra_cml_bias. It reads 129.7, 134.4, 124.8 and 121.8 ohm at tt, ss, ff and ffhot (`signoff sim` on commit 5499dec), against the same 90 to 110 ohm, and the row stands on the pending list. Its SOA margin, over every device of the slice at that operating point, is 0.123, 0.243, 0.004 and 0.013 V (`signoff sim` on commit abfcfa4, whose rdiff figures are the same). The converter's output NMOS sets it at every corner, with out high and its drain at vdd, which is the 1.32 V limit itself at ff and ffhot. The pad pair's wiring adds 14.0 ohm a leg at tt (129.7 against 101.7 ohm), most of it the Metal1 column from each pad to its track (bovra_pad_pair). The legs cannot be shortened to make up for it, because the cell alone would then fall under 90 ohm at ffhot.
+The figures come from `signoff sim signoff/bovra.toml termination slice_termination` on commit fca2e9f.
 
-Without mismatch the legs differ by 0.24% at tt, from the wiring of the two pad stacks. The cell is 20 um wide and 3600 um2, two thirds of the 30 um the plan first allowed. The extracted wiring is 26.5 fF on each of padp and padn and 441 fF on the whole cell.
+The line lands on the pads of the slice array, so termination_resistance is read there. slice_termination reads the slice array's rc netlist with its supplies at the corner, drives 1 mA into padp and out of padn at the pad ports, and leaves every other port open, so vcm comes from bovra_cml_bias. The pad pair's wiring adds 14.0 ohm a leg at tt (101.2 against 73.1 ohm), most of it the Metal1 column from each pad to its track (bovra_pad_pair), and 14.0 to 14.1 ohm at the other corners. The legs are sized for that wiring: 68.4 ohm on the schematic at tt, which puts the four corners at the pads about the window's centre. The cell alone reads 67.5 to 76.6 ohm and has no row of its own. In the same runs, the slice's SOA margin at that operating point, over every device of the slice, is 0.118, 0.243, 0.004 and 0.013 V. The converter's output NMOS sets it at every corner, with out high and its drain at vdd, which is the 1.32 V limit itself at ff and ffhot.
 
-During a positive pad zap, vcm follows the pad through one leg. In the second review's stand-in (R2-2, `make review`) vcm reached 7.07 V within 0.4 ns, and the decoupling gate oxide sees that voltage. pad_zap, which is not built yet, must hold the termination and the bias cell inside the zapped circuit and judge this gate against its transient limit.
+Without mismatch the legs differ by 0.25% at tt, from the wiring of the two pad stacks. The cell is 20 um wide and 3600 um2, two thirds of the 30 um the plan first allowed. The extracted wiring is 31.9 fF on padp, 31.7 fF on padn and 467 fF on the whole cell.
+
+During a positive pad zap, vcm follows the pad through one leg, and the decoupling gate oxide sees that voltage: pad_zap reads 8.9 to 9.7 V on it against 6.0 V (Pad zaps).
 
 ## bovra_clamp_lv
 
@@ -127,7 +130,7 @@ Two pads with their protection, after Fig. 1(b) of the ESD paper on mixed-voltag
 - Dp and Dn: strips of 28.6 um by 0.64 um side by side over the pin, Dp on the side nearer the bus clamp. Each has 58.48 um of junction perimeter, the kit's 2 kV diode's 58.08 um (diodevdd_2kv in the kit's ESD model file), on 18.3 um2 of area where that diode has 35 um2. Perimeter is the plan's sizing rule; area is pad capacitance: with strips of the kit diode's 1.26 um width the first layout read 180 fF a pad at tt. Each strip lies in a U-shaped tie, ptap for Dn and ntap in an NWell for Dp, that opens towards the pin, so the pad reaches the strip on Metal1 from below. Dn's tie is stacked into the lower iovss rail, Dp's into the esd strips.
 - esd: Metal1 and Metal2 strips, each under the 30 um at which the kit asks for slits (Slt.c), rise from a band over the diodes to a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track. Bands of Via1 join the strips every 10 um, and the cuts stand in blocks of 5 um, as in bovra_clamp_bus.
 - D1: the same strip standing upright under the lower iovdd rail piece (x 29.2, y 68 to 96.6) in a closed ntap ring, whose Metal1 joins the esd strips; its anode rises through the gap between two strips into the rail.
-- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn). The termination's current crosses that stack, so it reaches 6 um left of the column over R_ESD's first segment, with 42 cuts on each of Via1 to Via4, six TopVia1 and three TopVia2, and the rail holes around it are 1.5 um wider than the least space on Metal3 to Metal5, which saves 1.7 fF on padp. The column itself is 105 squares of Metal1, about 11.6 ohm at the extraction's 110 mohm a square, in series with each leg of the termination, and it runs under the rails, where only Metal1 and Metal2 are free. Each 1.5 um of extra width adds about 16 fF to the pad (a 3 um column read 95.6 fF of extracted wiring on padp against 80.0 fF, both with the earlier narrow stack), so the column stays 1.5 um wide within pad_capacitance, and the termination seen from the pads misses its window (bovra_termination). R_ESD is two rppd segments in series, w 10 um and l 5.4 um each (about 294 ohm), the first standing left of the column below the track stack with the pad's node on its lower head, the second over the column above the stack with the input on its upper head; the input track's stack (inp or inn) sits on top. These four tracks start at their stacks and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
+- Each pad's node runs up a 1.5 um Metal1 column at the pad's right (x 74 to 75.5 and 154 to 155.5) to its track's stack (padp or padn). The termination's current crosses that stack, so it reaches 6 um left of the column over R_ESD's first segment, with 42 cuts on each of Via1 to Via4, six TopVia1 and three TopVia2, and the rail holes around it are 1.5 um wider than the least space on Metal3 to Metal5, which saves 1.7 fF on padp. The column itself is 105 squares of Metal1, about 11.6 ohm at the extraction's 110 mohm a square, in series with each leg of the termination, and it runs under the rails, where only Metal1 and Metal2 are free. Each 1.5 um of extra width adds about 16 fF to the pad (a 3 um column read 95.6 fF of extracted wiring on padp against 80.0 fF, both with the earlier narrow stack), so the column stays 1.5 um wide within pad_capacitance, and the termination's legs are sized for it (bovra_termination). R_ESD is two rppd segments in series, w 10 um and l 5.4 um each (about 294 ohm), the first standing left of the column below the track stack with the pad's node on its lower head, the second over the column above the stack with the input on its upper head; the input track's stack (inp or inn) sits on top. These four tracks start at their stacks and run to the right edge, so no pad carries a track to the left of its own stack (DR-9).
 - R_ESD was about 100 ohm (one segment of l 3.6 um) in the first release. The zap study (Pad zaps, below) set it together with the secondary clamp's diodes. At 100 ohm the input HBT passes its current limit in a positive pad-to-iovdd zap whatever the upper diodes' return, and with the diodes that the node capacitance allows, about 200 ohm still leaves 1.63 V of reverse Vbe on the input pair in a pad-to-pad zap at tt, against 1.6 V. R_ESD and the input node's capacitance form a pole that demo_link will judge; by hand, with about 100 fF on the node, it lies near 5 GHz.
 - The substrate is tied to iovss only, by Dn's ties.
 
@@ -218,19 +221,21 @@ The two current limits are ratings for steady operation, not for a single 300 ns
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
-| pad_zap soa_margin_v | -4.21 | -3.86 | -3.87 | -4.24 | at least 0 (pending) |
-| pad_zap i_hbt_ma | 3.56 | 2.97 | 3.56 | 3.64 | at most 3.5 (pending) |
-| worst gate oxide, the termination's decoupling gate to bulk, positive padp to iovss | 9.06 V | 9.56 V | 8.80 V | 9.05 V | 6.0 V |
-| worst rppd, R_ESD | 40.6 mA | 38.2 mA | 38.3 mA | 40.8 mA | 12 mA |
-| worst HBT reverse junction margin | 0.19 V (Vbe, pad to pad) | 0.04 V (Vbc, negative padn to iovdd) | 0.07 V (Vbe, pad to pad) | 0.29 V (Vbe, pad to pad) | 0 |
+| pad_zap soa_margin_v | -4.08 | -3.84 | -3.71 | -4.22 | at least 0 (pending) |
+| pad_zap i_hbt_ma | 3.53 | 2.98 | 3.53 | 3.67 | at most 3.5 (pending) |
+| worst gate oxide, the termination's decoupling gate to bulk, positive pad to iovss | 9.17 V | 9.67 V | 8.90 V | 9.08 V | 6.0 V |
+| worst rppd, R_ESD | 39.7 mA | 38.0 mA | 37.2 mA | 40.6 mA | 12 mA |
+| the termination's legs, largest current (pad to pad) | 264 mA, 11.3 mA/um | 259 mA, 11.1 mA/um | 273 mA, 11.7 mA/um | 286 mA, 12.2 mA/um | 28 mA (1.2 mA/um) |
+| worst HBT reverse junction margin | 0.22 V (Vbe, pad to pad) | 0.007 V (Vbc, negative padn to iovdd) | 0.10 V (Vbe, pad to pad) | 0.33 V (Vbe, pad to pad) | 0 |
 
-Every zap that was not stopped ran its 300 ns at every corner. The positive pad-to-iovdd zaps stop at tt, ff and ffhot between 6.7 and 9.8 ns, near the waveform's peak, and at ffhot the positive pad-to-iovss zaps too; none stops at ss. What fails, and why:
+The figures come from `signoff sim signoff/bovra.toml pad_zap` on commit fca2e9f; the legs' current was read from the run's ammeter waveforms. Every zap that was not stopped ran its 300 ns at every corner. The positive pad-to-iovdd zaps stop at tt, ff and ffhot between 6.4 and 9.5 ns, near the waveform's peak, and at ff and ffhot the positive pad-to-iovss zaps too, between 8.6 and 10.3 ns; none stops at ss. What fails, and why:
 
-- The termination's decoupling gate. In a positive zap to iovss, vcm follows the pad through one 50 ohm leg, and the pad cannot be held under 6.0 V while the bus clamp alone takes about 5 V at 1.33 A. No size of Dp within pad_capacitance changes this: in the stand-in, Dp and Dn at twice their size still left the centre tap at 7.17 V. The decoupling needs a structure that survives the pad's voltage, which is a change to bovra_termination.
+- The termination's decoupling gate. In a positive zap to iovss, vcm follows the pad through one leg, and the pad cannot be held under 6.0 V while the bus clamp alone takes about 5 V at 1.33 A. No size of Dp within pad_capacitance changes this: in the stand-in, Dp and Dn at twice their size still left the centre tap at 7.17 V. The decoupling needs a structure that survives the pad's voltage, which is a change to bovra_termination.
+- The termination's legs, against the same rating. In a pad-to-pad zap the pads stand about 19 V apart, and the two legs in series carry that voltage over the cell's 73 ohm (the zap's pad pair is extracted without wire resistance), about ten times the rating per um of width. A leg segment's margin, about -2 V, is less negative than R_ESD's, about -4 V, since R_ESD's drawn resistance is 17 times a segment's, so R_ESD is the worst rppd in every zap.
 - R_ESD, against a lifetime rating. The kit's own sg13g2_IOPadIn puts 7.2 mA into its 1 um wide secondary-protection rppd in the same zap (below), six times the same rating.
-- The HBT current, just past a DC rating, in the pad-to-iovdd zaps. The upper secondary diodes are as large as the node capacitance allows.
+- The HBT current, just past a DC rating, in the positive pad-to-iovdd zaps, and at ff and ffhot in the positive pad-to-iovss zaps. The upper secondary diodes are as large as the node capacitance allows.
 
-The HBT junctions hold in voltage in every zap: the series diodes keep the pad-to-pad zap's reverse Vbe to 1.24 to 1.53 V, where DR-2's case had 3.6 to 3.8 V.
+The HBT junctions hold in voltage in every zap: the series diodes keep the pad-to-pad zap's reverse Vbe to 1.21 to 1.50 V, where DR-2's case had 3.6 to 3.8 V.
 
 ### The zaps on the kit's sg13g2_IOPadIn
 
@@ -285,7 +290,7 @@ Every bench with a device that has a voltage limit prints soa_margin_v, the leas
 | pad_leak | 0.761 | 0.962 | 0.563 | 0.470 | bus clamp device, drain on esd |
 | cml_bias | 0.347 | 0.444 | 0.279 | 0.413 | the buffer's pair device, Vce |
 | cml_buffer | 0.108 | 0.173 | 0.059 | 0.059 | see bovra_cml_buffer |
-| pad_zap | -4.21 | -3.86 | -3.87 | -4.24 | see Pad zaps |
+| pad_zap | -4.08 | -3.84 | -3.71 | -4.22 | see Pad zaps |
 
 Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections.
 
