@@ -30,7 +30,7 @@ SLICE_GDS := $(SLICES:%=build/gds/%.gds)
 
 SLICE_RC := build/slice_rc/bovra_slice.spice
 
-.PHONY: all layout lef arrays slice-rc liberty verilog test unit rails signoff review compare kitzap bondpad clean
+.PHONY: all layout lef arrays slice-rc liberty verilog test unit rails rules signoff review compare kitzap bondpad clean
 .DELETE_ON_ERROR:
 
 all: layout lef arrays slice-rc liberty verilog
@@ -105,11 +105,13 @@ build/verilog/%.v: build/liberty/bovra_tt.lib bovra/verilog_delays.py
 	$(PYTHON) -m bovra.verilog_delays $< -o $@ --source liberty/bovra_tt.lib --cell $*
 
 # CHECKS
-# unit tests, rail traces and both sign-off runs all run; any failure fails the target
+# unit tests, rail traces, the stand-in rules and both sign-off runs all run; any
+# failure fails the target
 test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) $(SLICE_GDS:%=--slice %) || status=1; \
+	$(PYTHON) -m bovra.rules_standin $(GDS) $(ARRAY_GDS) $(SLICE_GDS) || status=1; \
 	signoff run signoff/bovra.toml || status=1; \
 	signoff run signoff/ring.toml || status=1; \
 	exit $$status
@@ -119,6 +121,10 @@ unit:
 
 rails: arrays
 	$(PYTHON) -m bovra.railtrace $(ARRAY_GDS) $(SLICE_GDS:%=--slice %)
+
+# the kit's wide-line space and latch-up rules in the reading its deck misses
+rules: layout arrays
+	$(PYTHON) -m bovra.rules_standin $(GDS) $(ARRAY_GDS) $(SLICE_GDS)
 
 signoff: all
 	signoff run signoff/bovra.toml

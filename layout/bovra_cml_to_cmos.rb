@@ -233,6 +233,7 @@ RB_Y = 114.3
 RG_X = 12.95
 RG_Y = 104.0
 B_LANE = [12.25, 12.65]
+M2_WIDE_SPACE = 0.24            # M2.e from the emitter bar, which is over 0.39 um wide
 B_STACK_Y = 108.6
 IN_STACK = [10.75, 11.45]
 IN_STACK_Y = 125.45
@@ -251,8 +252,9 @@ paths.each do |path|
   bx0, bx1 = span.(7.2, 7.9)
   rect("Metal1", bx0, q[:b][1] - 0.14, bx1, q[:b][3])
   via1(bx0, q[:b][1] - 0.14, bx1, q[:b][3])
-  rect("Metal2", [bx0, b_lane[0]].min, q[:b][1] - 0.19, [bx1, b_lane[1]].max, q[:b][3])
-  lane(b_lane, RG_Y - 0.43, q[:b][3])
+  b_top = [q[:b][3], q[:e][1] - M2_WIDE_SPACE].min
+  rect("Metal2", [bx0, b_lane[0]].min, q[:b][1] - 0.19, [bx1, b_lane[1]].max, b_top)
+  lane(b_lane, RG_Y - 0.43, b_top)
 
   # RB: b at the lower head, the input at the upper
   rb_low, rb_high = resistor("rppd", left ? RB_X : WIDTH - RB_X - 1.0, RB_Y, 1.0, 7.5)

@@ -16,7 +16,8 @@
 #     (thick-oxide NMOS gate), the driver and the keeper, stacked in a given
 #     order and wired on vertical Metal2 lines, which reach the rails by via
 #     stacks, by vias where a rail lies over them, or by the esd plate;
-#   - substrate ties on iovss only.
+#   - substrate ties on iovss only: strips along both sides and, under its
+#     source bar, beside a support part that lies out of their reach (LU.b).
 load File.join(File.dirname(__FILE__), "ring.rb")
 
 module BovraClamp
@@ -29,7 +30,14 @@ module BovraClamp
   PITCH_OVER_L = 0.38              # contacted finger pitch of the kit's MOS PCells, less L
   M1_SPACE = 0.18                  # M1.b
   M2_SPACE = 0.21                  # Mn.b
+  M1_WIDE_SPACE = 0.22             # M1.e, beside a line over 0.3 um wide
   TIE_LEAST = 0.3                  # one contact in active: Cnt.a and Cnt.c
+  # LU.b: every part of N+Activ within 20 um of a substrate tie; the side
+  # ties are taken to reach 19.5 um, one of the deck's 0.5 um sizing steps
+  # short
+  TIE_REACH = 19.5
+  TIE_GAP = 1.0                    # a support part's tie from its active or thick oxide
+  SUPPORT_TIE_H = 0.36
 
   # STRAP
   STRAP_W = 0.5                    # Metal1 from the driver's trig pad to the core's gate bar
@@ -397,6 +405,7 @@ module BovraClamp
         B.place(@top, cap, CAP_X, a0)
         rect("Metal1", CAP_X, y, @source_line[1], y + 0.4)
         row("Via1", @source_line[0], @source_line[1], y + 0.2)
+        bar_tie(CAP_X + active_w + 0.27 + TIE_GAP, y) if far(CAP_X, CAP_X + active_w)
         (fingers + 1).times do |i|
           x = CAP_X + 0.07 + i * pitch
           rect("Metal1", x, y + 0.4, x + 0.16, a0)
@@ -462,7 +471,7 @@ module BovraClamp
       end
       contact_x = (pmos_x + pmos_w + keeper_x) / 2
       B.cuts(@layout, @top, "Cont", contact_x - 0.08, gate.sum / 2 - 0.08, contact_x + 0.08, gate.sum / 2 + 0.08)
-      rect("Metal1", contact_x - 0.13, gate[0] + 0.05, @det_line[1], gate[1] - 0.05)
+      rect("Metal1", contact_x - 0.13, gate[0] + 0.05, @det_line[1], a0 - M1_WIDE_SPACE)
       row("Via1", @det_line[0], @det_line[1], gate.sum / 2)
       @touch[:det] << gate[0] << gate[1]
 
@@ -494,6 +503,8 @@ module BovraClamp
       ks = keeper_x + 0.07 + kp[:l] + 0.38
       rect("Metal1", ks, a0, @source_line[1], a0 + 0.4)
       row("Via1", @source_line[0], @source_line[1], a0 + 0.2)
+      keeper_end = keeper_x + kp[:l] + 0.68
+      bar_tie(keeper_end + 0.27 + TIE_GAP, a0) if far(keeper_x, keeper_end)
       @touch[:source] << a0 << a0 + 0.4
 
       # the strap to the core's gate
@@ -503,6 +514,23 @@ module BovraClamp
       label("trig", "Metal1", @strap.sum / 2, (trig_y + gate_y) / 2)
       label("det", "Metal2", @det_line.sum / 2, gate[1] - 0.5)
       block_top
+    end
+
+    # SUPPORT TIES
+    # whether some part of x0..x1 lies out of the side ties' reach
+    def far(x0, x1)
+      [x0, @ties[0][1] + TIE_REACH].max < [x1, @ties[1][0] - TIE_REACH].min
+    end
+
+    # a ptap under a 0.4 um source bar at y, from x0 to short of the source
+    # line, whose Metal1 the bar carries
+    def bar_tie(x0, y)
+      x1 = @source_line[0] - 0.5
+      raise "a support part at y #{y.round(3)} is out of the side ties' reach, and its source bar is #{net(:source)}, " \
+            "where the substrate is tied to iovss alone (width #{@w})" unless net(:source) == "iovss"
+      raise "no room for a substrate tie at y #{y.round(3)} from x #{x0.round(3)} (width #{@w})" if x1 - x0 < TIE_LEAST - 1e-6
+      tie = B.device(@layout, "ptap1", { "w" => "#{(x1 - x0).round(3)}u", "l" => "#{SUPPORT_TIE_H}u" })
+      B.place(@top, tie, x0, y + (0.4 - SUPPORT_TIE_H) / 2)
     end
 
     # STRAP CHECKS

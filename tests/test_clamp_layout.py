@@ -1,4 +1,4 @@
-"""The clamp generator's gate strap: it lands on the core's gate bar in every variant drawn, or the generator raises."""
+"""The clamp generator: its gate strap lands on the core's gate bar in every variant drawn, or the generator raises, and the variants meet the stand-in rules."""
 
 import json
 import os
@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from bovra import rules_standin
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "clamp"
@@ -370,3 +372,16 @@ def test_a_variant_the_generator_cannot_serve_raises(drawn, case, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not gds.exists()
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param("bus_blocks_1", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: one block has no tie column, so the core from x 21.1 to 27.7 um "
+        "is over 20 um from a substrate tie (LU.b)")),
+    "bus", "bus_blocks_3", "hv", "hv_fingers_20", "lv", "lv_bands_30",
+])
+def test_every_variant_is_clean_in_the_stand_in_rules(drawn, case, tmp_path):
+    run, gds, _ = drawn(case)
+    assert run.returncode == 0, run.stderr
+    _, found = rules_standin.check(gds, rules_standin.kit_rules(), tmp_path)
+    assert not any(found.values()), found

@@ -11,6 +11,6 @@ module bovra_cml_to_cmos (iovdd, iovss, vdd, vss, esd, bias, outp, outn, out);
   assign out = outp;
 
   specify
-    (outp => out) = (67.11, 97.57);
+    (outp => out) = (67.10, 97.54);
   endspecify
 endmodule

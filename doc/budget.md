@@ -14,6 +14,6 @@ CI has 60 minutes on a clean clone, on a machine that may have only two cores. T
 | planted faults | 3 | 47 s, termination_halved, detector_resistor_open and pad_diode_wrong_rail |
 | margin | 3 | |
 
-The whole .ci/run took about 67 minutes (its output's first stamp 07:57:31, its last 09:04:16), over the 60 minutes, and exited 2: bovra.toml ended SIGNOFF FAIL only because the pending row cml_to_cmos_current had nothing left under it, which the commit that adds this note removes. The last two stops landed with CI passes of 912 and 1032 s, in a period when this machine's two-core runs took about 23 to 27 minutes. If that ratio holds, this run would take about 45 minutes there (an estimate, not run). The times of each bench are the spans between the first and last files of its run folder. Every ngspice run has a passive OpenMP wait (OMP_WAIT_POLICY), which the Makefile exports, so signoff's own bench runs inherit it. `make compare` (the kit supply pads' leakage), `make review`, `make kitzap` and `make bondpad` are not part of CI.
+The whole .ci/run took about 67 minutes (its output's first stamp 07:57:31, its last 09:04:16), over the 60 minutes, and exited 2: bovra.toml ended SIGNOFF FAIL only because the pending row cml_to_cmos_current had nothing left under it, which the commit that adds this note removes. The last two stops landed with CI passes of 912 and 1032 s, in a period when this machine's two-core runs took about 23 to 27 minutes. If that ratio holds, this run would take about 45 minutes there (an estimate, not run). The times of each bench are the spans between the first and last files of its run folder. Every ngspice run has a passive OpenMP wait (OMP_WAIT_POLICY), which the Makefile exports, so signoff's own bench runs inherit it. The stand-in rules (bovra/rules_standin.py, `make rules`) came after that run. On nine cells, eighteen edge arrays and the slice array they took 39 s with their default two jobs (`time make rules` in the working tree on eight cores, 2026-12-24), and their unit tests add about 50 s to pytest; neither was timed on two cores. `make compare` (the kit supply pads' leakage), `make review`, `make kitzap` and `make bondpad` are not part of CI.
 
 cml_to_cmos does not fit its share. Its share is 7 minutes for four corners on two cores. In the CI run above its corners took 720 to 1328 s each, side by side with the other benches, and in `signoff sim signoff/bovra.toml cml_to_cmos` on commit 69e0c22, one corner a core, 741 s (ss) to 1638 s (ff), 23 to 36 transients each. Every transient carries the three extracted cells, about 4000 to 9000 time points at about 6 ms a point. The composite run of each condition holds the delay, the duty and the current, and a point is searched downward from the corner's rate only where it fails, so most of the cost is the fourteen PRBS7 points of a corner (seven conditions at two amplitudes). What was tried to cut it, and why it stayed: a reltol of 1e-3 or 3e-4 stops the bias cell's replica HBT with "timestep too small"; KLU was a quarter faster but every corner's first operating point warned of a singular matrix, which the log check refuses; a fifth of a unit interval on PRBS7 stopped a run at ff; a larger trtol saved 15% of the points.

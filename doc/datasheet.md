@@ -38,7 +38,7 @@ During a positive pad zap, vcm follows the pad through one leg, and the decoupli
 
 ## bovra_clamp_lv
 
-The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp core's form and fingers, the detector's R and C, the order of the support block and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus come from it too. The generator lands the strap from the driver on the core's gate bar, as near the cell's centre as the bar allows, and stops with a message naming the parameter wherever it cannot (a bar shorter than the strap, a strap that would cross the fingers or another support part, or come too near a line or tie). tests/test_clamp_layout.py draws the three cells and variants of them (the bus clamp with one and three blocks, the hv clamp with 20 fingers, a 30 um band form) and checks that the strap's Metal1 covers every gate contact of the core. Two limits of the column form are not handled yet and matter for the clamp study. With one block there is no tie column, and signoff's DRC of the one-block bus clamp (`signoff run --only lvs,drc` on that variant on 2026-12-20, whose LVS passed against a half-width schematic) reports LU.b at the keeper, more than 20 um from a substrate tie. The core's fit check also lets a core end within about 3.66 um of the right side, where its last strip's Metal2 would meet the source line.
+The 1.2 V rail clamp, vdd to vss, placed near the slice beside the kit's supply pads. It follows Fig. 11 of the ESD paper on mixed-voltage I/O (section IV.D) in its MOS form: an RC detector, a driver, a keeper and a multi-finger NMOS clamp. It is drawn by the clamp generator (layout/clamp.rb), which takes the device family, the clamp core's form and fingers, the detector's R and C, the order of the support block and the rails as parameters; bovra_clamp_hv and bovra_clamp_bus come from it too. The generator lands the strap from the driver on the core's gate bar, as near the cell's centre as the bar allows, and stops with a message naming the parameter wherever it cannot (a bar shorter than the strap, a strap that would cross the fingers or another support part, or come too near a line or tie). tests/test_clamp_layout.py draws the three cells and variants of them (the bus clamp with one and three blocks, the hv clamp with 20 fingers, a 30 um band form) and checks that the strap's Metal1 covers every gate contact of the core. Substrate ties run in strips along both sides. Where the detector capacitor or the keeper lies more than 19.5 um from both strips, as in the 60 um bus clamp, the generator puts a tie under the part's iovss source bar, between the part and the source line. It stops with a message where that bar is on another net or leaves no room. Two limits of the column form are not handled yet and matter for the clamp study. With one block there is no tie column, so in the one-block bus clamp the core from x 21.1 to 27.7 um lies more than 20 um from a substrate tie. The stand-in rules report it as LU.b (tests/test_clamp_layout.py, a listed miss). The core's fit check also lets a core end within about 3.66 um of the right side, where its last strip's Metal2 would meet the source line.
 
 - Clamp device: sg13_lv_nmos, L 0.13 um, 120 fingers of 8.5 um (1020 um). The fingers lie along x in two bands, one under each clamped rail, with two columns to a band and one poly gate bar between them. Each source and drain row rises on its own via stack: in the lower band the sources go straight into the vss Metal3 rail and the drains through Metal3 islands into the vdd Metal4 rail, and the upper band the other way round. The islands are holes in the Metal3 rail that run along x, so the rail still carries current along the ring.
 - Detector: sixteen rppd segments, w 0.5 um and l 42 um, in a meander (about 350 kohm at tt), from vdd to det; five rows of sg13_hv_nmos gate, 4 fingers of 12 um by 2.5 um each (600 um2, 2.79 pF by hand), from det to vss. Both lie under the iovss and iovdd rails, as DR-11 asks.
@@ -412,7 +412,7 @@ The first rc extraction of the drawn cell (commit 0ee974b) did not behave as the
 
 Bench conditions. benches/cml_to_cmos.py drives the buffer from 50 ohm a side about vcm, with the bias cell, buffer and converter in one deck, and loads out with 20 fF. One run per condition holds a 1 GHz square wave at 200 mV for the delay, then 1010 at 10 Gb/s at 200 mV and at 1200 mV for the duty, read over the last four periods of each part, then one pass of PRBS7 at 10 Gb/s and 200 mV, over which the converter's own iovdd and vdd current is averaged. That run's time step is capped at 10 ps. The rate is the maximum-rate method on out less half vdd, against a swing of vdd, sampled at the source-to-out delay plus half a unit interval, searched once at the corner between 4 and 40 Gb/s and checked at every step and amplitude as cml_buffer does, with the time step capped at a tenth of a unit interval (at a fifth, a 16 Gb/s run at ff and 125 C stopped with "timestep too small" in the pair's HBT). Every run uses a reltol of 1e-4 and gear integration, since the bias cell's replica HBT stopped 1200 mV runs with "timestep too small" under the default reltol and, at 4 Gb/s and ffhot, under trapezoidal integration at every step cap tried (25, 10 and 6.25 ps). tests/test_cml_to_cmos_hand.py checks, at tt on the schematics, the delay against ngspice's trig and targ measures (within 3%), the duty against ngspice's when measures of out's crossings (within 1 point), the current against the operating point with the input held (above it and within 30%), and the followers' level shift against the Vbe that the model reports at that operating point plus the drops on the model's emitter and base resistances (within 5 mV; the emitter's 28.5 ohm adds about 31 mV at 1.1 mA).
 
-Liberty and Verilog. bovra/charlib.py (make liberty) characterises the converter on its extraction at the four corners on the buffer's grid (input slews 10, 30 and 60 ps, loads 5, 20 and 50 fF on out), with outp and outn ramped as a complement between vddio - 0.2 and vddio - 0.1 V, the levels that the buffer's logic check holds its outputs to, and bias held at vddio - 1.2 V. out is timed against the rails of vdd, the library's thresholds, because at ffhot it settles some tens of millivolts short of vdd. The typical corner's middle point gives 67.1 ps rising and 97.6 ps falling (the Verilog model's specify delays). They are longer than the bench's, whose buffer drives the converter with about twice that step. signoff's logic, liberty and arcs checks pass on both cells at all four corners (sign-off run of commit a57c451). The logic check holds the bias port at vddio - 1.2 V, since the track's extracted capacitance alone left the node singular at the operating point. The LEF gives out as a SIGNAL pin and outp and outn as analog inputs.
+Liberty and Verilog. bovra/charlib.py (make liberty) characterises the converter on its extraction at the four corners on the buffer's grid (input slews 10, 30 and 60 ps, loads 5, 20 and 50 fF on out), with outp and outn ramped as a complement between vddio - 0.2 and vddio - 0.1 V, the levels that the buffer's logic check holds its outputs to, and bias held at vddio - 1.2 V. out is timed against the rails of vdd, the library's thresholds, because at ffhot it settles some tens of millivolts short of vdd. The typical corner's middle point gives 67.1 ps rising and 97.5 ps falling (the Verilog model's specify delays). They are longer than the bench's, whose buffer drives the converter with about twice that step. signoff's logic, liberty and arcs checks pass on both cells at all four corners (sign-off run of commit a57c451). The logic check holds the bias port at vddio - 1.2 V, since the track's extracted capacitance alone left the node singular at the operating point. The LEF gives out as a SIGNAL pin and outp and outn as analog inputs.
 
 ### The 1.32 V limit of the 1.2 V devices
 
