@@ -16,8 +16,9 @@
 #     (thick-oxide NMOS gate), the driver and the keeper, stacked in a given
 #     order and wired on vertical Metal2 lines, which reach the rails by via
 #     stacks, by vias where a rail lies over them, or by the esd plate;
-#   - substrate ties on iovss only: strips along both sides and, under its
-#     source bar, beside a support part that lies out of their reach (LU.b).
+#   - substrate ties on iovss only: strips along both sides and, beside a
+#     support part that lies out of their reach (LU.b), a strip out to the
+#     right side's.
 load File.join(File.dirname(__FILE__), "ring.rb")
 
 module BovraClamp
@@ -405,7 +406,7 @@ module BovraClamp
         B.place(@top, cap, CAP_X, a0)
         rect("Metal1", CAP_X, y, @source_line[1], y + 0.4)
         row("Via1", @source_line[0], @source_line[1], y + 0.2)
-        bar_tie(CAP_X + active_w + 0.27 + TIE_GAP, y) if far(CAP_X, CAP_X + active_w)
+        tie_strip(CAP_X + active_w + 0.27 + TIE_GAP, a0 + (fw - SUPPORT_TIE_H) / 2) if far(CAP_X, CAP_X + active_w)
         (fingers + 1).times do |i|
           x = CAP_X + 0.07 + i * pitch
           rect("Metal1", x, y + 0.4, x + 0.16, a0)
@@ -504,7 +505,7 @@ module BovraClamp
       rect("Metal1", ks, a0, @source_line[1], a0 + 0.4)
       row("Via1", @source_line[0], @source_line[1], a0 + 0.2)
       keeper_end = keeper_x + kp[:l] + 0.68
-      bar_tie(keeper_end + 0.27 + TIE_GAP, a0) if far(keeper_x, keeper_end)
+      tie_strip(keeper_end + 0.27 + TIE_GAP, a0 + 0.65) if far(keeper_x, keeper_end)
       @touch[:source] << a0 << a0 + 0.4
 
       # the strap to the core's gate
@@ -522,15 +523,17 @@ module BovraClamp
       [x0, @ties[0][1] + TIE_REACH].max < [x1, @ties[1][0] - TIE_REACH].min
     end
 
-    # a ptap under a 0.4 um source bar at y, from x0 to short of the source
-    # line, whose Metal1 the bar carries
-    def bar_tie(x0, y)
-      x1 = @source_line[0] - 0.5
-      raise "a support part at y #{y.round(3)} is out of the side ties' reach, and its source bar is #{net(:source)}, " \
-            "where the substrate is tied to iovss alone (width #{@w})" unless net(:source) == "iovss"
+    # A ptap strip at y from x0 to short of the right side tie, its Metal1 run
+    # on to the right spine. It must join the side ties' rail piece, not the
+    # source line's: a tie on another iovss piece joins the pieces through
+    # the substrate, and the extracted cell then reaches the core's sources
+    # only through it.
+    def tie_strip(x0, y)
+      x1 = @ties[1][0] - 0.5
       raise "no room for a substrate tie at y #{y.round(3)} from x #{x0.round(3)} (width #{@w})" if x1 - x0 < TIE_LEAST - 1e-6
       tie = B.device(@layout, "ptap1", { "w" => "#{(x1 - x0).round(3)}u", "l" => "#{SUPPORT_TIE_H}u" })
-      B.place(@top, tie, x0, y + (0.4 - SUPPORT_TIE_H) / 2)
+      B.place(@top, tie, x0, y)
+      rect("Metal1", x1 - 0.3, y + 0.05, @spines[1][1], y + 0.31)
     end
 
     # STRAP CHECKS
