@@ -176,3 +176,10 @@ def test_cut_raw_file_fails():
         soa.read_raw(text[:text.index("Values:")])
     with pytest.raises(soa.SoaError, match="numbers, not"):
         soa.read_raw(text[:-40])
+
+
+@pytest.mark.parametrize("excess, margin", [(1.6e-11, 0.0), (-1.5e-12, 0.0), (0.4e-6, 0.0), (0.6e-6, -1e-6),
+                                            (-0.6e-6, 1e-6)])
+def test_margin_at_the_limit_is_given_to_a_microvolt(excess, margin):
+    table, _ = soa.margins(found(), waves(outn=3.6 + excess))
+    assert margin_of(table, "xdut.XMH", "vds") == margin

@@ -107,20 +107,20 @@ The ESD bus clamp, esd to iovss, beside every pad pair (DR-3). It is the hv clam
 - Clamp device: sg13_hv_nmos, L 0.45 um, two blocks of 30 fingers of 37 um (2220 um) with a ptap column between them. The fingers stand from y 96 to 133 under the upper iovss rail; the sources take Via2 into its Metal3 over y 126.5 to 133.5, and the drains run up into a plate of Metal2 to TopMetal1 between the iovss rail and the vdd and vss rails (y 134.6 to 139.4), stacked into the lower esd track on TopMetal2. The gate bar runs along the bottom of the fingers.
 - The plate's cuts stand in blocks of 5 um, 1 um apart. Magic's rc extraction takes one cut array as one contact, so a plate-long array joined the plate to the track at a single point; in blocks the extracted clamp conducts 348 mA at ss in place of 344 mA and clamp_bus_hbm peaks at 5.20 V in place of 5.37 V.
 - Detector, driver and keeper as in bovra_clamp_hv, below the core in the lv order (resistor, capacitor, driver); the drain line runs up the left side into the plate.
-- Substrate ties on iovss along both sides and between the blocks, strapped only to the upper iovss piece.
+- Substrate ties on iovss along both sides and between the blocks, strapped only to the upper iovss piece. The detector capacitor's right part and the keeper lie over 20 um from both side strips, so a strip beside each capacitor row and one beside the keeper run out on Metal1 to the right side's strip (LU.b).
 
 The ties first joined all three iovss pieces inside the cell. The rc extraction then kept a single iovss port on Metal3, on the lowest piece (y 7 to 32.5), so the zap current had to cross the cell to reach it: 6.65 V at ss. With the ties strapped to the upper piece alone, that piece keeps a port of its own and the same core reads 5.37 V. In the ring, each piece runs on through the neighbouring cells.
 
 | figure | tt | ss | ff | ffhot | limit |
 |---|---|---|---|---|---|
 | clamp_bus_esd i_clamp_ma | 378.1 | 348.0 | 398.5 | 373.6 | at least 100 |
-| clamp_bus_esd i_drive_ma | 0.993 | 0.967 | 1.020 | 0.980 | reported only |
+| clamp_bus_esd i_drive_ma | 0.990 | 0.965 | 1.017 | 0.977 | reported only |
 | clamp_bus_power trigger_10us_v | 0.180 | 0.150 | 0.190 | 0.139 | at most 0.3 |
-| clamp_bus_hbm v_peak_v | 4.49 | 5.20 | 3.93 | 4.48 | at most 6.0 |
+| clamp_bus_hbm v_peak_v | 4.41 | 5.17 | 3.97 | 4.45 | at most 6.0 |
 | clamp_bus_hbm on_time_ns | 1001 | 1009 | 996 | 1024 | at least 400 |
 | clamp_bus_leak i_leak_na | | | | 246 | at most 500, at ffhot |
 
-The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1 of an extracted bovra_pad_pair, whose pads sit at 0 V; the power-up figures in the table are from that deck (before, a kit dpantenna of D1's planned size stood in, and the figures differed by under 2 mV). clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_hbm runs with nothing powered, as clamp_hv_hbm does, and its rows carry the same reason.
+The table is from `signoff sim signoff/bovra.toml` on the working tree of 2026-12-24, with the support tie strips drawn. The cell is 60 um wide, 10,800 um2; at 50 um the core would hold 48 fingers (1776 um). The extracted wiring is 1258 fF. clamp_bus_power charges the bus from iovdd through D1 of an extracted bovra_pad_pair, whose pads sit at 0 V; the power-up figures in the table are from that deck (before, a kit dpantenna of D1's planned size stood in, and the figures differed by under 2 mV). clamp_bus_leak holds the bus at vddio, the most it reaches in the slice. tests/test_clamp_hand.py gives the bus clamp's detector 0.95 us at tt, and clamp_bus_leak 246.0 nA at ffhot against 244.1 nA from 2220 um times one 37 um finger. clamp_bus_hbm runs with nothing powered, as clamp_hv_hbm does, and its rows carry the same reason.
 
 ## bovra_pad_pair
 
@@ -275,26 +275,26 @@ Every bench with a device that has a voltage limit prints soa_margin_v, the leas
 | bench | tt | ss | ff | ffhot | worst device |
 |---|---|---|---|---|---|
 | clamp_lv_esd | 2.070 | 2.002 | 2.115 | 2.125 | a gate to bulk |
-| clamp_lv_power | 0.120 | 0.240 | -0.00013 | 0.0000009 | keeper gate on det, to bulk |
+| clamp_lv_power | 0.120 | 0.240 | -0.00012 | 0.000001 | keeper gate on det, to bulk |
 | clamp_lv_hbm | 0.829 | 0.291 | 1.129 | 0.845 | clamp gate to bulk |
-| clamp_lv_leak | 0.120 | 0.240 | 0.000000001 | 0.0000009 | a device across vdd |
+| clamp_lv_leak | 0.120 | 0.240 | 0 | 0.000001 | a device across vdd |
 | clamp_hv_esd | 3.924 | 3.620 | 4.132 | 3.884 | a gate to bulk |
-| clamp_hv_power | 0.300 | 0.600 | -0.0023 | -0.00065 | detector capacitor, det to bulk |
+| clamp_hv_power | 0.299 | 0.600 | -0.0023 | -0.00065 | detector capacitor, det to bulk |
 | clamp_hv_hbm | 1.962 | 1.393 | 2.396 | 1.919 | clamp gate to bulk |
-| clamp_hv_leak | 0.300 | 0.600 | 0.0000000000015 | 0.00000001 | a device across iovdd |
-| clamp_bus_esd | 3.943 | 3.639 | 4.151 | 3.903 | driver gate on det, to bulk |
+| clamp_hv_leak | 0.300 | 0.600 | 0 | 0 | a device across iovdd |
+| clamp_bus_esd | 3.952 | 3.648 | 4.161 | 3.912 | driver gate on det, to bulk |
 | clamp_bus_power | 0.781 | 0.962 | 0.630 | 0.470 | clamp device, gate to esd |
-| clamp_bus_hbm | 2.004 | 1.381 | 2.444 | 1.979 | clamp gate to bulk |
-| clamp_bus_leak | 0.300 | 0.600 | -0.0000000000044 | 0.00000004 | a device across iovdd |
+| clamp_bus_hbm | 2.027 | 1.390 | 2.445 | 1.992 | clamp gate to bulk |
+| clamp_bus_leak | 0.300 | 0.600 | 0 | 0 | a device across iovdd |
 | termination | 0.950 | 1.250 | 0.650 | 0.650 | decoupling gate, vcm to iovss |
 | pad_leak | 0.761 | 0.962 | 0.563 | 0.470 | bus clamp device, drain on esd |
 | cml_bias | 0.347 | 0.444 | 0.279 | 0.413 | the buffer's pair device, Vce |
 | cml_buffer | 0.108 | 0.173 | 0.059 | 0.059 | see bovra_cml_buffer |
 | pad_zap | -4.08 | -3.84 | -3.71 | -4.22 | see Pad zaps |
 
-Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections.
+Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections. The power and leakage rows of the three clamps and the bus clamp's esd and hbm rows are from the same command on the working tree of 2026-12-24, after the clamp generator's M1.e and LU.b repairs and with margins rounded to 1 uV. The lv and hv clamps' esd and hbm rows were not run again after their det bar moved 20 nm.
 
-At ff and ffhot vdd is 1.32 V and vddio 3.6 V, each the limit of the devices on its rail, so a device across a rail has no margin at all, and the sign of the reading is set by the last digits of the solution or by a millivolt of overshoot. Three rows read below 0 and stay pending with these figures. clamp_lv_power's keeper gate settles 0.13 mV over vdd after the ramp. clamp_hv_power's detector node det rides 2.3 mV over iovdd as the 10 us ramp ends. clamp_bus_leak reads -4.4e-12 V, where the hv clamp's leakage bench reads +1.5e-12 V on the same corner. Meeting these rows needs the supply corners or the limits to leave a margin between them, and both are the specification's.
+At ff and ffhot vdd is 1.32 V and vddio 3.6 V, each the limit of the devices on its rail, so a device across a rail has no margin at all. bovra/soa.py gives each margin to 1 uV, ngspice's absolute voltage tolerance (vntol), because the unrounded figure of such a device is a few times 1e-11 V of either sign, and the sign changed between two extractions of the same layout whose nodes Magic named in another order (clamp_hv_leak at ff read -1.6e-11 V in one CI run and +1.5e-12 V in signoff sim). The leakage benches read 0 there. Two rows read below 0 and stay pending with these figures. clamp_lv_power's keeper gate settles 0.12 mV over vdd after the ramp. clamp_hv_power's detector node det rides 2.3 mV over iovdd as the 10 us ramp ends. Meeting these rows needs the supply corners or the limits to leave a margin between them, and both are the specification's.
 
 The pad pair holds only diodes and rppd, which have no normal-operation voltage limit, so pad_cap, pad_esd_size and secondary_clamp have no SOA margin; their diodes are judged under zaps by pad_zap. pad_path leaves every active device out and has none either.
 
