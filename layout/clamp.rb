@@ -525,9 +525,9 @@ module BovraClamp
 
     # A ptap strip at y from x0 to short of the right side tie, its Metal1 run
     # on to the right spine. It must join the side ties' rail piece, not the
-    # source line's: a tie on another iovss piece joins the pieces through
-    # the substrate, and the extracted cell then reaches the core's sources
-    # only through it.
+    # source line's: a tie on both pieces joins them through the substrate,
+    # and the bus clamp's rc extraction then put the core's sources about
+    # 290 ohm from the iovss port, against 5 to 10 ohm.
     def tie_strip(x0, y)
       x1 = @ties[1][0] - 0.5
       raise "no room for a substrate tie at y #{y.round(3)} from x #{x0.round(3)} (width #{@w})" if x1 - x0 < TIE_LEAST - 1e-6
