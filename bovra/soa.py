@@ -4,8 +4,8 @@ The plan's limits (section "Safe operating area"): 1.32 V between any two
 terminals of an sg13_lv device, 3.6 V for an sg13_hv device, and for
 npn13G2 the kit's model card (sg13g2_hbt_mod.lib): 1.6 V Vce, 1.6 V Vbe and
 5.1 V Vbc. A device's margin is each limit less the largest magnitude of
-its terminal voltage that the bench saw, to 1 uV; the bench's soa_margin_v
-is the least of them. Resistors, diodes and capacitors carry no limit in the plan
+its terminal voltage that the bench saw, and one within 1 uV of zero counts
+as -1 uV; the bench's soa_margin_v is the least of them. Resistors, diodes and capacitors carry no limit in the plan
 and are listed as not judged.
 
 Waveforms come from ngspice's wrdata with wr_singlescale and wr_vecnames
@@ -38,12 +38,12 @@ LIMITS = {
 }
 NOT_JUDGED = {"rppd", "rhigh", "rsil", "dantenna", "dpantenna", "cap_cmim", "cap_rfcmim"}
 GROUND = "0"
-# Margins are rounded to 1 uV, ngspice's absolute voltage tolerance (vntol).
-# At ff a device across a rail whose supply is its limit has no margin, and
-# the sign of the unrounded figure follows the solution's last digits, which
-# change with the order of the extracted nodes from one extraction to the
-# next.
-DIGITS = 6
+# A margin within 1 uV of zero, ngspice's absolute voltage tolerance
+# (vntol), is given as -1 uV, a miss. At ff a device across a rail whose
+# supply is its limit has no margin, and the sign of such a figure follows
+# the solution's last digits, which change with the order of the extracted
+# nodes from one extraction to the next.
+UNDECIDED_V = 1e-6
 
 
 class SoaError(Exception):
@@ -197,7 +197,8 @@ def margins(found, waves, limits=LIMITS):
             if len(wave_a) != len(wave_b):
                 raise SoaError(f"{name}: the waveforms of {a} and {b} differ in length")
             peak = max(abs(x - y) for x, y in zip(wave_a, wave_b))
-            table.append((name, f"v{a}{b}", limit, peak, round(limit - peak, DIGITS) + 0.0))
+            margin = limit - peak
+            table.append((name, f"v{a}{b}", limit, peak, -UNDECIDED_V if abs(margin) < UNDECIDED_V else margin))
     if not table:
         raise SoaError("no device with a voltage limit in the bench")
     return table, skipped

@@ -36,7 +36,7 @@ First review
      - No ESD bus clamp; a positive zap to iovss waits for D1's 12 V breakdown and puts 13 to 16 V on the pad.
      - serious
      - bovra_clamp_bus beside every pad pair, with its own benches.
-     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml; clamp_bus_overshoot (5.17 V at ss, CI run of 302cde4) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/bovra.toml in the CI run.
+     - bovra_clamp_bus, esd to iovss, 60 um wide: clamp_bus_esd (348 mA at ss), clamp_bus_power and clamp_bus_leak pass at their corners in signoff/bovra.toml, but for clamp_bus_leak_soa at ff and ffhot (pending, a device across a rail at its limit); clamp_bus_overshoot (5.17 V at ss, CI run of 302cde4) and clamp_bus_hold pass at four corners in the CI run, with the locked reason that the zap meets an unpowered part. The slice array bovra_slice (bovra_clamp_bus, bovra_pad_pair, bovra_termination, bovra_secondary_clamp, bovra_cml_bias, bovra_cml_buffer) passes DRC and LVS in signoff/bovra.toml in the CI run.
    * - DR-4
      - Arrays holding kit I/O cells cannot pass LVS, because the substrate joins vss and iovss.
      - serious

@@ -178,8 +178,8 @@ def test_cut_raw_file_fails():
         soa.read_raw(text[:-40])
 
 
-@pytest.mark.parametrize("excess, margin", [(1.6e-11, 0.0), (-1.5e-12, 0.0), (0.4e-6, 0.0), (0.6e-6, -1e-6),
-                                            (-0.6e-6, 1e-6)])
-def test_margin_at_the_limit_is_given_to_a_microvolt(excess, margin):
+@pytest.mark.parametrize("excess, margin", [(1.6e-11, -1e-6), (-1.5e-12, -1e-6), (-0.9e-6, -1e-6), (0.9e-6, -1e-6),
+                                            (1.1e-6, -1.1e-6), (-1.1e-6, 1.1e-6)])
+def test_a_margin_within_a_microvolt_of_zero_is_a_miss(excess, margin):
     table, _ = soa.margins(found(), waves(outn=3.6 + excess))
-    assert margin_of(table, "xdut.XMH", "vds") == margin
+    assert margin_of(table, "xdut.XMH", "vds") == pytest.approx(margin, abs=1e-12)

@@ -275,26 +275,26 @@ Every bench with a device that has a voltage limit prints soa_margin_v, the leas
 | bench | tt | ss | ff | ffhot | worst device |
 |---|---|---|---|---|---|
 | clamp_lv_esd | 2.070 | 2.002 | 2.115 | 2.125 | a gate to bulk |
-| clamp_lv_power | 0.120 | 0.240 | -0.00012 | 0.000001 | keeper gate on det, to bulk |
+| clamp_lv_power | 0.120 | 0.240 | -0.00012 | -0.000001 | keeper gate on det, to bulk |
 | clamp_lv_hbm | 0.829 | 0.291 | 1.129 | 0.845 | clamp gate to bulk |
-| clamp_lv_leak | 0.120 | 0.240 | 0 | 0.000001 | a device across vdd |
+| clamp_lv_leak | 0.120 | 0.240 | -0.000001 | -0.000001 | a device across vdd |
 | clamp_hv_esd | 3.924 | 3.620 | 4.132 | 3.884 | a gate to bulk |
 | clamp_hv_power | 0.299 | 0.600 | -0.0023 | -0.00065 | detector capacitor, det to bulk |
 | clamp_hv_hbm | 1.962 | 1.393 | 2.396 | 1.919 | clamp gate to bulk |
-| clamp_hv_leak | 0.300 | 0.600 | 0 | 0 | a device across iovdd |
+| clamp_hv_leak | 0.300 | 0.600 | -0.000001 | -0.000001 | a device across iovdd |
 | clamp_bus_esd | 3.952 | 3.648 | 4.161 | 3.912 | driver gate on det, to bulk |
 | clamp_bus_power | 0.781 | 0.962 | 0.630 | 0.470 | clamp device, gate to esd |
 | clamp_bus_hbm | 2.027 | 1.390 | 2.445 | 1.992 | clamp gate to bulk |
-| clamp_bus_leak | 0.300 | 0.600 | 0 | 0 | a device across iovdd |
+| clamp_bus_leak | 0.300 | 0.600 | -0.000001 | -0.000001 | a device across iovdd |
 | termination | 0.950 | 1.250 | 0.650 | 0.650 | decoupling gate, vcm to iovss |
 | pad_leak | 0.761 | 0.962 | 0.563 | 0.470 | bus clamp device, drain on esd |
 | cml_bias | 0.347 | 0.444 | 0.279 | 0.413 | the buffer's pair device, Vce |
 | cml_buffer | 0.108 | 0.173 | 0.059 | 0.059 | see bovra_cml_buffer |
 | pad_zap | -4.08 | -3.84 | -3.71 | -4.22 | see Pad zaps |
 
-Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections. The power and leakage rows of the three clamps and the bus clamp's esd and hbm rows are from the same command on the working tree of 2026-12-24, after the clamp generator's M1.e and LU.b repairs and with margins rounded to 1 uV. The lv and hv clamps' esd and hbm rows were not run again after their det bar moved 20 nm.
+Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections. The power and leakage rows of the three clamps and the bus clamp's esd and hbm rows are from the same command on the working tree of 2026-12-24, after the clamp generator's M1.e and LU.b repairs, with a margin within 1 uV of zero given as -1 uV. The lv and hv clamps' esd and hbm rows were not run again after their det bar moved 20 nm.
 
-At ff and ffhot vdd is 1.32 V and vddio 3.6 V, each the limit of the devices on its rail, so a device across a rail has no margin at all. bovra/soa.py gives each margin to 1 uV, ngspice's absolute voltage tolerance (vntol), because the unrounded figure of such a device is a few times 1e-11 V of either sign, and the sign changed between two extractions of the same layout whose nodes Magic named in another order (clamp_hv_leak at ff read -1.6e-11 V in one CI run and +1.5e-12 V in signoff sim). The leakage benches read 0 there. Two rows read below 0 and stay pending with these figures. clamp_lv_power's keeper gate settles 0.12 mV over vdd after the ramp. clamp_hv_power's detector node det rides 2.3 mV over iovdd as the 10 us ramp ends. Meeting these rows needs the supply corners or the limits to leave a margin between them, and both are the specification's.
+At ff and ffhot vdd is 1.32 V and vddio 3.6 V, each the limit of the devices on its rail, so a device across a rail has no margin at all. The unrounded figure of such a device is a few times 1e-11 V of either sign, and the sign changed between two extractions of the same layout whose nodes Magic named in another order (clamp_hv_leak at ff read -1.6e-11 V in one CI run and +1.5e-12 V in signoff sim). So bovra/soa.py gives a margin within 1 uV of zero, ngspice's absolute voltage tolerance (vntol), as -1 uV, a miss that does not change from run to run. Five rows read below 0 and stay pending with these figures. The three leakage benches read -1 uV at ff and ffhot. clamp_lv_power's keeper gate settles 0.12 mV over vdd after the ramp. clamp_hv_power's detector node det rides 2.3 mV over iovdd as the 10 us ramp ends. Meeting these rows needs the supply corners or the limits to leave a margin between them, and both are the specification's.
 
 The pad pair holds only diodes and rppd, which have no normal-operation voltage limit, so pad_cap, pad_esd_size and secondary_clamp have no SOA margin; their diodes are judged under zaps by pad_zap. pad_path leaves every active device out and has none either.
 
