@@ -228,7 +228,7 @@ The two current limits are ratings for steady operation, not for a single 300 ns
 | the termination's legs, largest current (pad to pad) | 264 mA, 11.3 mA/um | 259 mA, 11.1 mA/um | 273 mA, 11.7 mA/um | 286 mA, 12.2 mA/um | 28 mA (1.2 mA/um) |
 | worst HBT reverse junction margin | 0.22 V (Vbe, pad to pad) | 0.007 V (Vbc, negative padn to iovdd) | 0.10 V (Vbe, pad to pad) | 0.33 V (Vbe, pad to pad) | 0 |
 
-The figures come from `signoff sim signoff/bovra.toml pad_zap` on commit fca2e9f, but for the first two rows, which are from the same command on the working tree of 2026-12-24, after the bus clamp's tie strips; the legs' current was read from the run's ammeter waveforms. In some runs one corner's zap stops at its operating point on ngspice's singular-matrix warning at a node of the hv clamp's detector resistor, which the log check refuses, before gmin stepping converges, and the bench then gives no figure at that corner. The node order of that run's extraction decides it, since the same netlist repeats it. It happened in one of three runs on 3ae1d4e and in two of four on the working tree of 2026-12-24 (three signoff sim runs and the CI run of 31cca14). Every zap that was not stopped ran its 300 ns at every corner. The positive pad-to-iovdd zaps stop at tt, ff and ffhot between 6.4 and 9.5 ns, near the waveform's peak, and at ff and ffhot the positive pad-to-iovss zaps too, between 8.6 and 10.3 ns; none stops at ss. What fails, and why:
+The figures come from `signoff sim signoff/bovra.toml pad_zap` on commit fca2e9f, but for the first two rows, which are from the same command on the working tree of 2026-12-24, after the bus clamp's tie strips; the legs' current was read from the run's ammeter waveforms. In some runs one corner's zap stops at its operating point on ngspice's singular-matrix warning at a node of the hv clamp's detector resistor, which the log check refuses, before gmin stepping converges, and the bench then gives no figure at that corner. The node order of that run's extraction decides it, since the same netlist repeats it. It happened in one of three runs on 3ae1d4e and in two of four on the working tree of 2026-12-24 (three signoff sim runs and the CI run of 31cca14), and in none of nine runs of signoff run on 3c30c18 (six CI runs on clean clones and three more in built clones). Every zap that was not stopped ran its 300 ns at every corner. The positive pad-to-iovdd zaps stop at tt, ff and ffhot between 6.4 and 9.5 ns, near the waveform's peak, and at ff and ffhot the positive pad-to-iovss zaps too, between 8.6 and 10.3 ns; none stops at ss. What fails, and why:
 
 - The termination's decoupling gate. In a positive zap to iovss, vcm follows the pad through one leg, and the pad cannot be held under 6.0 V while the bus clamp alone takes about 5 V at 1.33 A. No size of Dp within pad_capacitance changes this: in the stand-in, Dp and Dn at twice their size still left the centre tap at 7.17 V. The decoupling needs a structure that survives the pad's voltage, which is a change to bovra_termination.
 - The termination's legs, against the same rating. In a pad-to-pad zap the pads stand about 19 V apart, and the two legs in series carry that voltage over the cell's 73 ohm (the zap's pad pair is extracted without wire resistance), about ten times the rating per um of width. A leg segment's margin, about -2 V, is less negative than R_ESD's, about -4 V, since R_ESD's drawn resistance is 17 times a segment's, so R_ESD is the worst rppd in every zap.
@@ -290,7 +290,7 @@ Every bench with a device that has a voltage limit prints soa_margin_v, the leas
 | pad_leak | 0.761 | 0.962 | 0.563 | 0.470 | bus clamp device, drain on esd |
 | cml_bias | 0.347 | 0.444 | 0.279 | 0.413 | the buffer's pair device, Vce |
 | cml_buffer | 0.108 | 0.173 | 0.059 | 0.059 | see bovra_cml_buffer |
-| pad_zap | -4.08 | -3.84 | -3.71 | -4.22 | see Pad zaps |
+| pad_zap | -4.11 | -3.84 | -3.71 | -4.22 | see Pad zaps |
 
 Margins in volts, from `signoff sim signoff/bovra.toml BENCH` on the extractions at each corner, on the working tree committed as 9d228d0; cml_buffer and pad_zap are from their own sections. The power and leakage rows of the three clamps and the bus clamp's esd and hbm rows are from the same command on the working tree of 2026-12-24, after the clamp generator's M1.e and LU.b repairs, with a margin within 1 uV of zero given as -1 uV. The lv and hv clamps' esd and hbm rows were not run again after their det bar moved 20 nm.
 
